@@ -88,7 +88,7 @@ def write(device, corner, rows):
 def load(device, corner):
     """The table as {column: array}, read back for sizing scripts."""
     path = TABLES / f"gmid_{device}_{corner}.csv"
-    data = numpy.genfromtxt(path, delimiter=",", comments="#", names=True)
+    data = numpy.genfromtxt(path, delimiter=",", skip_header=1, names=True)
     return {name: data[name] for name in data.dtype.names}
 
 

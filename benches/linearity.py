@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Static linearity of the ladder, averaged array and comparators, from a DC sweep and one comparator transient."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import transitions  # noqa: E402
+
+OUTPUTS = range(1, 32)
+SLOTS = range(43)
+LSB = {"narrow": 0.0125, "wide": 0.025}
+RAMP_START_NS = 20
+SWEEP_NS = 4800
+SWEEP_POINTS = 240
+COMPARATOR_CM = (1.25, 1.6)
+RAMP_MV = 30
+RAMP_CYCLES = 24
+PERIOD_NS = 10
+SOURCE_OHM = 10e3
+
+
+def slot_ports(prefix):
+    return " ".join(f"{prefix}{k}" for k in SLOTS)
+
+
+def output_ports():
+    return " ".join(f"op{j}" for j in OUTPUTS) + " " + " ".join(f"on{j}" for j in OUTPUTS)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise SystemExit(f"linearity: {', '.join(missing)} not set; run it through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+# A slow transient ramp stands in for a DC sweep: under the start-up file's ngbehavior=hsa, ngspice
+# runs the whole operating-point search at every DC point, which costs about a second a point. The
+# ramp's lag (0.1 mV for a 1 ns output time constant) is common to every transition, so it cancels
+# in end-point DNL and INL.
+def sweep_deck(env, name, range_pin):
+    full = 19 * LSB[name]
+    stop = RAMP_START_NS + SWEEP_NS
+    probes = " ".join(f"v(op{j}) v(on{j})" for j in OUTPUTS)
+    tails = " ".join(f"v(xarr.xp{k}.tail{side})" for k in SLOTS for side in "ab")
+    saturation = " ".join(f"@m.xarr.xp{k}.xt{side}.msky130_fd_pr__nfet_01v8[vdsat]" for k in SLOTS for side in "ab")
+    return f"""linearity sweep, {name} range
+.include "{env['SIGNOFF_HEADER']}"
+.include "{env['SIGNOFF_NETLIST']}"
+vdda vdda 0 {{vdd}}
+vrefp vrefp 0 1.1
+vrefn vrefn 0 0.7
+vrange range 0 {range_pin * float(env['SIGNOFF_VDD'])}
+ibias vdda ibias 20u
+vcm vcm 0 0.9
+vd vd 0 pwl(0 {-full:.5f} {RAMP_START_NS}n {-full:.5f} {stop}n {full:.5f})
+bp holdp 0 v = v(vcm) + v(vd) / 2
+bn holdn 0 v = v(vcm) - v(vd) / 2
+xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder
+xbias ibias vbn vbp vbc vdda 0 flash_bias
+xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array
+.control
+set num_threads=1
+save vd {probes} {tails} {saturation}
+tran {SWEEP_NS / SWEEP_POINTS:g}n {stop}n {RAMP_START_NS}n {SWEEP_NS / SWEEP_POINTS:g}n
+wrdata sweep_{name}.txt vd {probes}
+wrdata tails_{name}.txt {tails}
+wrdata saturation_{name}.txt {saturation}
+.endc
+.end
+"""
+
+
+def comparator_deck(env):
+    """Every comparator sees the same slow ramp, one step a cycle, at each input common mode."""
+    stop = (RAMP_CYCLES + 2) * PERIOD_NS
+    ramp = f"pwl(0 {-RAMP_MV}m {PERIOD_NS}n {-RAMP_MV}m {(RAMP_CYCLES + 1) * PERIOD_NS}n {RAMP_MV}m)"
+    lines = [f"linearity comparator offsets", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ibias vdda ibias 20u",
+             "xbias ibias vbn vbp vbc vdda 0 flash_bias",
+             f"vclk phi_rst 0 pulse(0 {{vddd}} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS}n)",
+             f"vramp ramp 0 {ramp}"]
+    outputs = []
+    for index, level in enumerate(COMPARATOR_CM):
+        lines.append(f"vcm{index} cm{index} 0 {level}")
+        lines.append(f"bp{index} sp{index} 0 v = v(cm{index}) + v(ramp) / 2")
+        lines.append(f"bn{index} sn{index} 0 v = v(cm{index}) - v(ramp) / 2")
+        for j in OUTPUTS:
+            lines.append(f"rp{index}_{j} sp{index} inp{index}_{j} {SOURCE_OHM:g}")
+            lines.append(f"rn{index}_{j} sn{index} inn{index}_{j} {SOURCE_OHM:g}")
+            lines.append(f"xc{index}_{j} inp{index}_{j} inn{index}_{j} phi_rst t{index}_{j} tb{index}_{j} vbc vdda 0 vddd 0 flash_comparator")
+            outputs.append(f"t{index}_{j}")
+    lines += [".control", "set num_threads=1", "save ramp " + " ".join(outputs), f"tran 0.1n {stop}n",
+              "wrdata comparators.txt " + " ".join(outputs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, decks):
+    """Run the decks side by side; any ngspice failure stops the bench."""
+    started = []
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        log = (folder / f"{name}.log").open("w")
+        started.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    for name, log, process in started:
+        code = process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+        if code or bad:
+            raise SystemExit(f"linearity: ngspice failed on {name}.sp (exit {code}): {' | '.join(bad[:3])}")
+
+
+def read_pairs(path, columns):
+    """wrdata gives (sweep, value) pairs; returns the sweep and the values."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SystemExit(f"linearity: {path.name} has {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], data[:, 1::2]
+
+
+def comparator_offsets(folder, supply):
+    """Input offset of each comparator at each common mode, from its decisions on the ramp."""
+    time, values = read_pairs(folder / "comparators.txt", len(COMPARATOR_CM) * len(OUTPUTS))
+    # a decision is read just before the rising edge that ends its cycle
+    reads = [(cycle + 1) * PERIOD_NS * 1e-9 - 0.2e-9 for cycle in range(1, RAMP_CYCLES + 1)]
+    decisions = numpy.array([values[numpy.searchsorted(time, when, side="right") - 1] > supply / 2 for when in reads])
+    step = 2 * RAMP_MV / RAMP_CYCLES
+    levels = (-RAMP_MV + (numpy.arange(1, RAMP_CYCLES + 1) - 0.5) * step) * 1e-3
+    offsets = transitions.ramp_offsets(levels, decisions.astype(int))
+    return offsets.reshape(len(COMPARATOR_CM), len(OUTPUTS))
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    supply = float(env["SIGNOFF_VDDD"])
+    run(folder, {"sweep_narrow": sweep_deck(env, "narrow", 0), "sweep_wide": sweep_deck(env, "wide", 1),
+                 "comparators": comparator_deck(env)})
+
+    offsets = comparator_offsets(folder, supply)
+    for index, level in enumerate(COMPARATOR_CM):
+        print(f"comparator_offset_sigma_{int(level * 100)}_mv = {numpy.std(offsets[index], ddof=1) * 1e3:.4f}")
+
+    for name in ("narrow", "wide"):
+        _, values = read_pairs(folder / f"sweep_{name}.txt", 1 + 2 * len(OUTPUTS))
+        # a breakpoint can repeat a time point; keep the ramp strictly rising
+        values = values[numpy.concatenate([[True], numpy.diff(values[:, 0]) > 0])]
+        vd = values[:, 0]
+        positive, negative = values[:, 1::2], values[:, 2::2]
+        differential = positive - negative
+        common = (positive + negative) / 2
+        centre = numpy.array([common[numpy.argmin(numpy.abs(differential[:, k])), k] for k in range(len(OUTPUTS))])
+        # comparator offsets at the output's own common mode, between the two measured levels
+        share = (centre - COMPARATOR_CM[0]) / (COMPARATOR_CM[1] - COMPARATOR_CM[0])
+        vos = offsets[0] + numpy.clip(share, 0, 1) * (offsets[1] - offsets[0])
+        levels = transitions.transitions(vd, differential.T, vos)
+        result = transitions.summary(levels, LSB[name])
+        errors = transitions.transition_errors(levels, LSB[name])
+        print(f"dnl_{name}_lsb = {result['dnl_lsb']:.4f}")
+        print(f"inl_{name}_lsb = {result['inl_lsb']:.4f}")
+        print(f"missing_codes_{name} = {result['missing_codes']}")
+        print(f"centre_margin_{name}_lsb = {transitions.centre_margin(levels, LSB[name]):.4f}")
+        print(f"out_cm_min_{name} = {centre.min():.4f}")
+        print(f"out_cm_max_{name} = {centre.max():.4f}")
+        _, tails = read_pairs(folder / f"tails_{name}.txt", 2 * len(SLOTS))
+        _, saturation = read_pairs(folder / f"saturation_{name}.txt", 2 * len(SLOTS))
+        print(f"tail_margin_{name}_mv = {numpy.min(tails - saturation) * 1e3:.2f}")
+        if name == "wide":
+            print(f"wide_t1_error_lsb = {errors[0]:.4f}")
+            print(f"wide_t31_error_lsb = {errors[-1]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

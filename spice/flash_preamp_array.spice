@@ -1,0 +1,298 @@
+* flash_preamp_array: 43 resistively averaged preamplifiers with 6 dummies a side
+
+* unit preamplifier
+* Pair a compares holdp with ref_p and pair b holdn with ref_n. The drains cross, so
+* op - on = gm R0 [(holdp - ref_p) - (holdn - ref_n)] and each pair is balanced at its own crossing.
+.subckt flash_preamp_unit inp refp inn refn op on vbn vbp vdda vssa
+
+* input pairs
+* 40 uA each at 2.5 uA/um: gm/ID 13.5 and VA 5.8 V (ss_hot table, L 0.5), gm/ID 16 at tt.
+* WL 8 um2 keeps the four devices near 3.5 mV of the 4.2 mV raw offset.
+xa1 on inp taila vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xa2 op refp taila vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xb1 op inn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xb2 on refn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* tails
+* 78 uA at 0.83 uA/um, gm/ID 20 and Vdsat 70 mV (ss_cold table, L 1). A pair on the 0.70 V tap
+* leaves its tail only 66 mV at ss_cold, so the tails run in weak inversion.
+xta taila vbn vssa vssa sky130_fd_pr__nfet_01v8 w=93.6 l=1 nf=8 ad=13.57 as=16.96 pd=95.92 ps=119.9
+xtb tailb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=93.6 l=1 nf=8 ad=13.57 as=16.96 pd=95.92 ps=119.9
+
+* loads
+* R0 is 28 kohm at tt and 34 kohm at ss_hot. Two lvt drains and a bleeder give r_out near 30 kohm,
+* so R0 || r_out sets a gain of 9.2 at ss_hot.
+xr0p vdda op vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
+xr0n vdda on vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
+
+* bleeders
+* About 67 uA of each load's 78 uA, which leaves R0 a drop of 0.34 to 0.41 V.
+* gm/ID 8 at 2.6 uA/um and Vdsat 0.21 V (ss_hot table, L 0.5). The output CM follows the small
+* difference between tail and bleeder currents, so both lines come from the same bias input.
+xbp op vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+xbn on vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+
+* neutralization
+* The ladder taps are some 15 kohm, and each reference gate carries its device's Cgd from an output
+* that swings with the full gain. 5.4 fF from the opposite output cancels that current, which
+* would otherwise cut the bandwidth from 172 to 125 MHz at ss_hot.
+xcnp on refp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xcnn op refn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
+.ends flash_preamp_unit
+
+* averaging link
+* ry alone gives R1 = R0 in the 0.8 Vpp range, which keeps transitions 1 and 31 within 0.08 LSB
+* there. With sel low (0.4 Vpp range) the rx branch brings R1 to 0.3 R0 (python/averaging.py).
+* Against the whole output load R0 || r_out that is 0.5, for an ECF near 2.3.
+* The switch is a lone pfet because the outputs sit at 1.25 to 1.6 V, where an nfet would not
+* conduct. Its 1 to 3 kohm is part of the rx branch, split around it so the link is symmetric.
+.subckt flash_preamp_link a b sel vdda vssa
+xry a b vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
+xrxa a ma vssa sky130_fd_pr__res_high_po w=0.35 l=4.46
+xsw ma sel mb vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxb mb b vssa sky130_fd_pr__res_high_po w=0.35 l=4.46
+.ends flash_preamp_link
+
+.subckt flash_preamp_array
++ holdp holdn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rp16 rp17 rp18 rp19 rp20
++ rp21 rp22 rp23 rp24 rp25 rp26 rp27 rp28 rp29 rp30 rp31 rp32 rp33 rp34 rp35 rp36 rp37 rp38 rp39 rp40 rp41
++ rp42 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 rn20 rn21
++ rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40 rn41 rn42 op1
++ op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21 op22 op23 op24
++ op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16
++ on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 range vbn vbp vdda vssa
+
+* range buffer
+* sel follows range, low in the 0.4 Vpp range
+xi1p range_b range vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n range_b range vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p sel range_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2n sel range_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifiers, slot k is j = k - 5; slots 0 to 5 and 37 to 42 are dummies
+xp0 holdp rp0 holdn rn0 dp0 dn0 vbn vbp vdda vssa flash_preamp_unit
+xp1 holdp rp1 holdn rn1 dp1 dn1 vbn vbp vdda vssa flash_preamp_unit
+xp2 holdp rp2 holdn rn2 dp2 dn2 vbn vbp vdda vssa flash_preamp_unit
+xp3 holdp rp3 holdn rn3 dp3 dn3 vbn vbp vdda vssa flash_preamp_unit
+xp4 holdp rp4 holdn rn4 dp4 dn4 vbn vbp vdda vssa flash_preamp_unit
+xp5 holdp rp5 holdn rn5 dp5 dn5 vbn vbp vdda vssa flash_preamp_unit
+xp6 holdp rp6 holdn rn6 op1 on1 vbn vbp vdda vssa flash_preamp_unit
+xp7 holdp rp7 holdn rn7 op2 on2 vbn vbp vdda vssa flash_preamp_unit
+xp8 holdp rp8 holdn rn8 op3 on3 vbn vbp vdda vssa flash_preamp_unit
+xp9 holdp rp9 holdn rn9 op4 on4 vbn vbp vdda vssa flash_preamp_unit
+xp10 holdp rp10 holdn rn10 op5 on5 vbn vbp vdda vssa flash_preamp_unit
+xp11 holdp rp11 holdn rn11 op6 on6 vbn vbp vdda vssa flash_preamp_unit
+xp12 holdp rp12 holdn rn12 op7 on7 vbn vbp vdda vssa flash_preamp_unit
+xp13 holdp rp13 holdn rn13 op8 on8 vbn vbp vdda vssa flash_preamp_unit
+xp14 holdp rp14 holdn rn14 op9 on9 vbn vbp vdda vssa flash_preamp_unit
+xp15 holdp rp15 holdn rn15 op10 on10 vbn vbp vdda vssa flash_preamp_unit
+xp16 holdp rp16 holdn rn16 op11 on11 vbn vbp vdda vssa flash_preamp_unit
+xp17 holdp rp17 holdn rn17 op12 on12 vbn vbp vdda vssa flash_preamp_unit
+xp18 holdp rp18 holdn rn18 op13 on13 vbn vbp vdda vssa flash_preamp_unit
+xp19 holdp rp19 holdn rn19 op14 on14 vbn vbp vdda vssa flash_preamp_unit
+xp20 holdp rp20 holdn rn20 op15 on15 vbn vbp vdda vssa flash_preamp_unit
+xp21 holdp rp21 holdn rn21 op16 on16 vbn vbp vdda vssa flash_preamp_unit
+xp22 holdp rp22 holdn rn22 op17 on17 vbn vbp vdda vssa flash_preamp_unit
+xp23 holdp rp23 holdn rn23 op18 on18 vbn vbp vdda vssa flash_preamp_unit
+xp24 holdp rp24 holdn rn24 op19 on19 vbn vbp vdda vssa flash_preamp_unit
+xp25 holdp rp25 holdn rn25 op20 on20 vbn vbp vdda vssa flash_preamp_unit
+xp26 holdp rp26 holdn rn26 op21 on21 vbn vbp vdda vssa flash_preamp_unit
+xp27 holdp rp27 holdn rn27 op22 on22 vbn vbp vdda vssa flash_preamp_unit
+xp28 holdp rp28 holdn rn28 op23 on23 vbn vbp vdda vssa flash_preamp_unit
+xp29 holdp rp29 holdn rn29 op24 on24 vbn vbp vdda vssa flash_preamp_unit
+xp30 holdp rp30 holdn rn30 op25 on25 vbn vbp vdda vssa flash_preamp_unit
+xp31 holdp rp31 holdn rn31 op26 on26 vbn vbp vdda vssa flash_preamp_unit
+xp32 holdp rp32 holdn rn32 op27 on27 vbn vbp vdda vssa flash_preamp_unit
+xp33 holdp rp33 holdn rn33 op28 on28 vbn vbp vdda vssa flash_preamp_unit
+xp34 holdp rp34 holdn rn34 op29 on29 vbn vbp vdda vssa flash_preamp_unit
+xp35 holdp rp35 holdn rn35 op30 on30 vbn vbp vdda vssa flash_preamp_unit
+xp36 holdp rp36 holdn rn36 op31 on31 vbn vbp vdda vssa flash_preamp_unit
+xp37 holdp rp37 holdn rn37 dp37 dn37 vbn vbp vdda vssa flash_preamp_unit
+xp38 holdp rp38 holdn rn38 dp38 dn38 vbn vbp vdda vssa flash_preamp_unit
+xp39 holdp rp39 holdn rn39 dp39 dn39 vbn vbp vdda vssa flash_preamp_unit
+xp40 holdp rp40 holdn rn40 dp40 dn40 vbn vbp vdda vssa flash_preamp_unit
+xp41 holdp rp41 holdn rn41 dp41 dn41 vbn vbp vdda vssa flash_preamp_unit
+xp42 holdp rp42 holdn rn42 dp42 dn42 vbn vbp vdda vssa flash_preamp_unit
+
+* averaging chain
+xlp0 dp0 dp1 sel vdda vssa flash_preamp_link
+xln0 dn0 dn1 sel vdda vssa flash_preamp_link
+xlp1 dp1 dp2 sel vdda vssa flash_preamp_link
+xln1 dn1 dn2 sel vdda vssa flash_preamp_link
+xlp2 dp2 dp3 sel vdda vssa flash_preamp_link
+xln2 dn2 dn3 sel vdda vssa flash_preamp_link
+xlp3 dp3 dp4 sel vdda vssa flash_preamp_link
+xln3 dn3 dn4 sel vdda vssa flash_preamp_link
+xlp4 dp4 dp5 sel vdda vssa flash_preamp_link
+xln4 dn4 dn5 sel vdda vssa flash_preamp_link
+xlp5 dp5 op1 sel vdda vssa flash_preamp_link
+xln5 dn5 on1 sel vdda vssa flash_preamp_link
+xlp6 op1 op2 sel vdda vssa flash_preamp_link
+xln6 on1 on2 sel vdda vssa flash_preamp_link
+xlp7 op2 op3 sel vdda vssa flash_preamp_link
+xln7 on2 on3 sel vdda vssa flash_preamp_link
+xlp8 op3 op4 sel vdda vssa flash_preamp_link
+xln8 on3 on4 sel vdda vssa flash_preamp_link
+xlp9 op4 op5 sel vdda vssa flash_preamp_link
+xln9 on4 on5 sel vdda vssa flash_preamp_link
+xlp10 op5 op6 sel vdda vssa flash_preamp_link
+xln10 on5 on6 sel vdda vssa flash_preamp_link
+xlp11 op6 op7 sel vdda vssa flash_preamp_link
+xln11 on6 on7 sel vdda vssa flash_preamp_link
+xlp12 op7 op8 sel vdda vssa flash_preamp_link
+xln12 on7 on8 sel vdda vssa flash_preamp_link
+xlp13 op8 op9 sel vdda vssa flash_preamp_link
+xln13 on8 on9 sel vdda vssa flash_preamp_link
+xlp14 op9 op10 sel vdda vssa flash_preamp_link
+xln14 on9 on10 sel vdda vssa flash_preamp_link
+xlp15 op10 op11 sel vdda vssa flash_preamp_link
+xln15 on10 on11 sel vdda vssa flash_preamp_link
+xlp16 op11 op12 sel vdda vssa flash_preamp_link
+xln16 on11 on12 sel vdda vssa flash_preamp_link
+xlp17 op12 op13 sel vdda vssa flash_preamp_link
+xln17 on12 on13 sel vdda vssa flash_preamp_link
+xlp18 op13 op14 sel vdda vssa flash_preamp_link
+xln18 on13 on14 sel vdda vssa flash_preamp_link
+xlp19 op14 op15 sel vdda vssa flash_preamp_link
+xln19 on14 on15 sel vdda vssa flash_preamp_link
+xlp20 op15 op16 sel vdda vssa flash_preamp_link
+xln20 on15 on16 sel vdda vssa flash_preamp_link
+xlp21 op16 op17 sel vdda vssa flash_preamp_link
+xln21 on16 on17 sel vdda vssa flash_preamp_link
+xlp22 op17 op18 sel vdda vssa flash_preamp_link
+xln22 on17 on18 sel vdda vssa flash_preamp_link
+xlp23 op18 op19 sel vdda vssa flash_preamp_link
+xln23 on18 on19 sel vdda vssa flash_preamp_link
+xlp24 op19 op20 sel vdda vssa flash_preamp_link
+xln24 on19 on20 sel vdda vssa flash_preamp_link
+xlp25 op20 op21 sel vdda vssa flash_preamp_link
+xln25 on20 on21 sel vdda vssa flash_preamp_link
+xlp26 op21 op22 sel vdda vssa flash_preamp_link
+xln26 on21 on22 sel vdda vssa flash_preamp_link
+xlp27 op22 op23 sel vdda vssa flash_preamp_link
+xln27 on22 on23 sel vdda vssa flash_preamp_link
+xlp28 op23 op24 sel vdda vssa flash_preamp_link
+xln28 on23 on24 sel vdda vssa flash_preamp_link
+xlp29 op24 op25 sel vdda vssa flash_preamp_link
+xln29 on24 on25 sel vdda vssa flash_preamp_link
+xlp30 op25 op26 sel vdda vssa flash_preamp_link
+xln30 on25 on26 sel vdda vssa flash_preamp_link
+xlp31 op26 op27 sel vdda vssa flash_preamp_link
+xln31 on26 on27 sel vdda vssa flash_preamp_link
+xlp32 op27 op28 sel vdda vssa flash_preamp_link
+xln32 on27 on28 sel vdda vssa flash_preamp_link
+xlp33 op28 op29 sel vdda vssa flash_preamp_link
+xln33 on28 on29 sel vdda vssa flash_preamp_link
+xlp34 op29 op30 sel vdda vssa flash_preamp_link
+xln34 on29 on30 sel vdda vssa flash_preamp_link
+xlp35 op30 op31 sel vdda vssa flash_preamp_link
+xln35 on30 on31 sel vdda vssa flash_preamp_link
+xlp36 op31 dp37 sel vdda vssa flash_preamp_link
+xln36 on31 dn37 sel vdda vssa flash_preamp_link
+xlp37 dp37 dp38 sel vdda vssa flash_preamp_link
+xln37 dn37 dn38 sel vdda vssa flash_preamp_link
+xlp38 dp38 dp39 sel vdda vssa flash_preamp_link
+xln38 dn38 dn39 sel vdda vssa flash_preamp_link
+xlp39 dp39 dp40 sel vdda vssa flash_preamp_link
+xln39 dn39 dn40 sel vdda vssa flash_preamp_link
+xlp40 dp40 dp41 sel vdda vssa flash_preamp_link
+xln40 dn40 dn41 sel vdda vssa flash_preamp_link
+xlp41 dp41 dp42 sel vdda vssa flash_preamp_link
+xln41 dn41 dn42 sel vdda vssa flash_preamp_link
+
+* cross-connected termination
+* One link joins op and on of each end slot (slots 0 and 42). The network then sees beyond each end
+* a mirror-image neighbour with the opposite output.
+xlt0 dp0 dn0 sel vdda vssa flash_preamp_link
+xlt1 dp42 dn42 sel vdda vssa flash_preamp_link
+
+* wire estimates, link and comparator runs
+cw_dp0 dp0 vssa 4f
+cw_dn0 dn0 vssa 4f
+cw_dp1 dp1 vssa 4f
+cw_dn1 dn1 vssa 4f
+cw_dp2 dp2 vssa 4f
+cw_dn2 dn2 vssa 4f
+cw_dp3 dp3 vssa 4f
+cw_dn3 dn3 vssa 4f
+cw_dp4 dp4 vssa 4f
+cw_dn4 dn4 vssa 4f
+cw_dp5 dp5 vssa 4f
+cw_dn5 dn5 vssa 4f
+cw_op1 op1 vssa 4f
+cw_on1 on1 vssa 4f
+cw_op2 op2 vssa 4f
+cw_on2 on2 vssa 4f
+cw_op3 op3 vssa 4f
+cw_on3 on3 vssa 4f
+cw_op4 op4 vssa 4f
+cw_on4 on4 vssa 4f
+cw_op5 op5 vssa 4f
+cw_on5 on5 vssa 4f
+cw_op6 op6 vssa 4f
+cw_on6 on6 vssa 4f
+cw_op7 op7 vssa 4f
+cw_on7 on7 vssa 4f
+cw_op8 op8 vssa 4f
+cw_on8 on8 vssa 4f
+cw_op9 op9 vssa 4f
+cw_on9 on9 vssa 4f
+cw_op10 op10 vssa 4f
+cw_on10 on10 vssa 4f
+cw_op11 op11 vssa 4f
+cw_on11 on11 vssa 4f
+cw_op12 op12 vssa 4f
+cw_on12 on12 vssa 4f
+cw_op13 op13 vssa 4f
+cw_on13 on13 vssa 4f
+cw_op14 op14 vssa 4f
+cw_on14 on14 vssa 4f
+cw_op15 op15 vssa 4f
+cw_on15 on15 vssa 4f
+cw_op16 op16 vssa 4f
+cw_on16 on16 vssa 4f
+cw_op17 op17 vssa 4f
+cw_on17 on17 vssa 4f
+cw_op18 op18 vssa 4f
+cw_on18 on18 vssa 4f
+cw_op19 op19 vssa 4f
+cw_on19 on19 vssa 4f
+cw_op20 op20 vssa 4f
+cw_on20 on20 vssa 4f
+cw_op21 op21 vssa 4f
+cw_on21 on21 vssa 4f
+cw_op22 op22 vssa 4f
+cw_on22 on22 vssa 4f
+cw_op23 op23 vssa 4f
+cw_on23 on23 vssa 4f
+cw_op24 op24 vssa 4f
+cw_on24 on24 vssa 4f
+cw_op25 op25 vssa 4f
+cw_on25 on25 vssa 4f
+cw_op26 op26 vssa 4f
+cw_on26 on26 vssa 4f
+cw_op27 op27 vssa 4f
+cw_on27 on27 vssa 4f
+cw_op28 op28 vssa 4f
+cw_on28 on28 vssa 4f
+cw_op29 op29 vssa 4f
+cw_on29 on29 vssa 4f
+cw_op30 op30 vssa 4f
+cw_on30 on30 vssa 4f
+cw_op31 op31 vssa 4f
+cw_on31 on31 vssa 4f
+cw_dp37 dp37 vssa 4f
+cw_dn37 dn37 vssa 4f
+cw_dp38 dp38 vssa 4f
+cw_dn38 dn38 vssa 4f
+cw_dp39 dp39 vssa 4f
+cw_dn39 dn39 vssa 4f
+cw_dp40 dp40 vssa 4f
+cw_dn40 dn40 vssa 4f
+cw_dp41 dp41 vssa 4f
+cw_dn41 dn41 vssa 4f
+cw_dp42 dp42 vssa 4f
+cw_dn42 dn42 vssa 4f
+
+.ends flash_preamp_array
