@@ -76,7 +76,7 @@ wrdata saturation_{name}.txt {saturation}
 """
 
 
-def comparator_deck(env):
+def comparator_deck(env, levels):
     """Every comparator sees the same slow ramp, one step a cycle, at each input common mode."""
     stop = (RAMP_CYCLES + 2) * PERIOD_NS
     ramp = f"pwl(0 {-RAMP_MV}m {PERIOD_NS}n {-RAMP_MV}m {(RAMP_CYCLES + 1) * PERIOD_NS}n {RAMP_MV}m)"
@@ -86,8 +86,8 @@ def comparator_deck(env):
              f"vclk phi_rst 0 pulse(0 {{vddd}} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS}n)",
              f"vramp ramp 0 {ramp}"]
     outputs = []
-    for index, level in enumerate(COMPARATOR_CM):
-        lines.append(f"vcm{index} cm{index} 0 {level}")
+    for index, level in enumerate(levels):
+        lines.append(f"vcm{index} cm{index} 0 {level:.4f}")
         lines.append(f"bp{index} sp{index} 0 v = v(cm{index}) + v(ramp) / 2")
         lines.append(f"bn{index} sn{index} 0 v = v(cm{index}) - v(ramp) / 2")
         for j in OUTPUTS:
@@ -124,48 +124,70 @@ def read_pairs(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def comparator_offsets(folder, supply):
-    """Input offset of each comparator at each common mode, from its decisions on the ramp."""
-    time, values = read_pairs(folder / "comparators.txt", len(COMPARATOR_CM) * len(OUTPUTS))
+def comparator_decisions(folder, supply, sets):
+    """Each comparator's decisions on the ramp, one row a cycle, and the ramp level of each cycle."""
+    time, values = read_pairs(folder / "comparators.txt", sets * len(OUTPUTS))
     # a decision is read just before the rising edge that ends its cycle
     reads = [(cycle + 1) * PERIOD_NS * 1e-9 - 0.2e-9 for cycle in range(1, RAMP_CYCLES + 1)]
     decisions = numpy.array([values[numpy.searchsorted(time, when, side="right") - 1] > supply / 2 for when in reads])
     step = 2 * RAMP_MV / RAMP_CYCLES
     levels = (-RAMP_MV + (numpy.arange(1, RAMP_CYCLES + 1) - 0.5) * step) * 1e-3
-    offsets = transitions.ramp_offsets(levels, decisions.astype(int))
-    return offsets.reshape(len(COMPARATOR_CM), len(OUTPUTS))
+    return levels, decisions.astype(int)
+
+
+def spread(levels, decisions):
+    """Offset sigma of the comparators that decide over the ramp, and how many do not."""
+    offsets = []
+    for column in range(decisions.shape[1]):
+        try:
+            offsets.append(transitions.ramp_offsets(levels, decisions[:, [column]])[0])
+        except ValueError:
+            pass
+    stuck = decisions.shape[1] - len(offsets)
+    return (numpy.std(offsets, ddof=1) if len(offsets) > 1 else None), stuck
 
 
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(env["SIGNOFF_VDDD"])
-    run(folder, {"sweep_narrow": sweep_deck(env, "narrow", 0), "sweep_wide": sweep_deck(env, "wide", 1),
-                 "comparators": comparator_deck(env)})
+    run(folder, {"sweep_narrow": sweep_deck(env, "narrow", 0), "sweep_wide": sweep_deck(env, "wide", 1)})
 
-    offsets = comparator_offsets(folder, supply)
-    for index, level in enumerate(COMPARATOR_CM):
-        print(f"comparator_offset_sigma_{int(level * 100)}_mv = {numpy.std(offsets[index], ddof=1) * 1e3:.4f}")
-
+    sweeps = {}
     for name in ("narrow", "wide"):
         _, values = read_pairs(folder / f"sweep_{name}.txt", 1 + 2 * len(OUTPUTS))
         # a breakpoint can repeat a time point; keep the ramp strictly rising
         values = values[numpy.concatenate([[True], numpy.diff(values[:, 0]) > 0])]
-        vd = values[:, 0]
         positive, negative = values[:, 1::2], values[:, 2::2]
         differential = positive - negative
         common = (positive + negative) / 2
         centre = numpy.array([common[numpy.argmin(numpy.abs(differential[:, k])), k] for k in range(len(OUTPUTS))])
-        # comparator offsets at the output's own common mode, between the two measured levels
-        share = (centre - COMPARATOR_CM[0]) / (COMPARATOR_CM[1] - COMPARATOR_CM[0])
-        vos = offsets[0] + numpy.clip(share, 0, 1) * (offsets[1] - offsets[0])
-        levels = transitions.transitions(vd, differential.T, vos)
-        result = transitions.summary(levels, LSB[name])
-        errors = transitions.transition_errors(levels, LSB[name])
+        sweeps[name] = (values[:, 0], differential, centre)
+
+    # The comparators are measured at the outputs' own common mode, and at the ends of the
+    # 1.25 to 1.6 V window for the offset spread alone.
+    measured = float(numpy.mean(numpy.concatenate([sweeps[name][2] for name in sweeps])))
+    levels_cm = (measured,) + COMPARATOR_CM
+    run(folder, {"comparators": comparator_deck(env, levels_cm)})
+    levels, decisions = comparator_decisions(folder, supply, len(levels_cm))
+    vos = transitions.ramp_offsets(levels, decisions[:, :len(OUTPUTS)])
+    print(f"comparator_cm = {measured:.4f}")
+    print(f"comparator_offset_sigma_mv = {numpy.std(vos, ddof=1) * 1e3:.4f}")
+    for index, level in enumerate(COMPARATOR_CM, start=1):
+        sigma, stuck = spread(levels, decisions[:, index * len(OUTPUTS):(index + 1) * len(OUTPUTS)])
+        tag = int(round(level * 100))
+        print(f"comparators_undecided_{tag} = {stuck}")
+        if sigma is not None:
+            print(f"comparator_offset_sigma_{tag}_mv = {sigma * 1e3:.4f}")
+
+    for name, (vd, differential, centre) in sweeps.items():
+        levels_t = transitions.transitions(vd, differential.T, vos)
+        result = transitions.summary(levels_t, LSB[name])
+        errors = transitions.transition_errors(levels_t, LSB[name])
         print(f"dnl_{name}_lsb = {result['dnl_lsb']:.4f}")
         print(f"inl_{name}_lsb = {result['inl_lsb']:.4f}")
         print(f"missing_codes_{name} = {result['missing_codes']}")
-        print(f"centre_margin_{name}_lsb = {transitions.centre_margin(levels, LSB[name]):.4f}")
+        print(f"centre_margin_{name}_lsb = {transitions.centre_margin(levels_t, LSB[name]):.4f}")
         print(f"out_cm_min_{name} = {centre.min():.4f}")
         print(f"out_cm_max_{name} = {centre.max():.4f}")
         _, tails = read_pairs(folder / f"tails_{name}.txt", 2 * len(SLOTS))

@@ -1,13 +1,15 @@
 * flash_ladder: 64-segment reference ladder with 2:1 range selectors
 
 * 2:1 tap selector, one per reference line
-* Transmission gates carry only gate charge, so the sizes are set by kickback recovery,
-* not by IR drop: 15 kohm worst at ss_cold mid-rail into about 20 fF is 0.3 ns.
+* The gates carry only gate charge, so their size is set by how fast a reference line recovers
+* from the preamplifier's kickback. At ss_cold both devices are near cut-off at mid-rail: a
+* regular pfet gave 120 kohm at 0.95 V, and the lines kept the last sample for several ns.
+* The lvt pair below is 5 kohm worst there, 0.3 ns into about 60 fF.
 .subckt flash_ladder_sel out narrow wide range range_b vdda vssa
-xnn out range_b narrow vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnp out range narrow vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn out range wide vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp out range_b wide vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnn out range_b narrow vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp out range narrow vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwn out range wide vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwp out range_b wide vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends flash_ladder_sel
 
 .subckt flash_ladder
