@@ -3,18 +3,18 @@
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 
 COSIM_DIR := build/cosim
-COSIM_LIB := $(COSIM_DIR)/flash_encoder_cosim.so
+COSIM_LIBS := $(COSIM_DIR)/flash_encoder_cosim.so $(COSIM_DIR)/flash_range_cosim.so
 COSIM_SHIM := $(COSIM_DIR)/src/verilator_shim.cpp
 RTL_DIR := build/rtl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert cosim test test-unit signoff test-rtl test-python test-cosim clean
+.PHONY: all convert cosim crossings test test-unit signoff test-rtl test-python test-cosim clean
 
 # Main job: the whole converter at the typical corner
 all: convert
 
-convert: $(COSIM_LIB) benches/convert.sp
+convert: $(COSIM_LIBS) benches/convert.sp
 	signoff sim signoff/flash_adc.toml convert --corner tt --out build/sim/convert
 
 benches/convert.sp: benches/convert_stimulus.py
@@ -25,47 +25,72 @@ test: test-unit signoff
 test-unit: test-rtl test-python test-cosim
 
 # Sign-off of every configuration, then the list of what is still open
-signoff: $(COSIM_LIB) benches/convert.sp
+signoff: $(COSIM_LIBS) benches/convert.sp
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# d_cosim library
-cosim: $(COSIM_LIB)
+# Block benches at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: $(COSIM_LIBS)
+	python3 benches/crossings.py
+
+# d_cosim libraries
+cosim: $(COSIM_LIBS)
 
 # The stock shim sets input bits with (1 << n) on a plain int, which corrupts bits 31 to 63 of the
-# 64-bit input vector. We build from a copy with 64-bit shifts, which vlnggen takes from ./src first.
+# 64-bit input vector, and it frees its VerilatedContext when setup returns, which a second model
+# then overwrites. We build from a copy with 64-bit shifts and a context that lives on; vlnggen takes
+# the shim from ./src first.
 $(COSIM_SHIM):
 	rm -rf $(COSIM_DIR)/src
 	mkdir -p $(COSIM_DIR)
 	cp -r $(NGSPICE_SRC) $(COSIM_DIR)/src
 	sed -i 's/(1 << /((QData)1 << /g' $@
 	! grep -n '[^)]1 << ' $@
+	sed -i 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/; s/new Vlng{contextp.get()}/new Vlng{contextp}/' $@
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
+	! grep -n 'unique_ptr<VerilatedContext>' $@
+
+# d_cosim opens every library with RTLD_GLOBAL, and each one holds a class named Vlng, so the second
+# library's calls would land in the first one's model. We relink each library to export only its
+# entry point.
+$(COSIM_DIR)/cosim.map:
+	mkdir -p $(COSIM_DIR)
+	printf '{\n  global: Cosim_setup;\n  local: *;\n};\n' > $@
 
 # vlnggen exits 0 even when Verilator fails, so the library itself is the check
-$(COSIM_LIB): rtl/flash_encoder_cosim.v rtl/flash_encoder.sv $(COSIM_SHIM)
-	rm -rf $@ $(COSIM_DIR)/flash_encoder_cosim_obj_dir
-	cd $(COSIM_DIR) && ngspice vlnggen -- -I../../rtl ../../rtl/flash_encoder_cosim.v > vlnggen.log 2>&1
-	@test -f $@ || { tail -20 $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not write $@"; exit 1; }
+$(COSIM_DIR)/%_cosim.so: rtl/%_cosim.v rtl/%.sv $(COSIM_SHIM) $(COSIM_DIR)/cosim.map
+	rm -rf $@ $(COSIM_DIR)/$*_cosim_obj_dir
+	cd $(COSIM_DIR) && ngspice vlnggen -- -I../../rtl ../../rtl/$*_cosim.v > $*_vlnggen.log 2>&1
+	@test -f $@ || { tail -20 $(COSIM_DIR)/$*_vlnggen.log; echo "vlnggen did not write $@"; exit 1; }
+	cd $(COSIM_DIR)/$*_cosim_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a \
+	    -pthread -lpthread -Wl,--version-script=../cosim.map -o ../$*_cosim.so
+	test "$$(nm -D --defined-only $@ | grep -c ' T ')" = 1
 
 # Icarus testbench
 test-rtl:
 	mkdir -p $(RTL_DIR)
 	iverilog -g2012 -Wall -o $(RTL_DIR)/flash_encoder_tb tb/flash_encoder_tb.sv rtl/flash_encoder.sv
 	vvp -n $(RTL_DIR)/flash_encoder_tb
+	iverilog -g2012 -Wall -o $(RTL_DIR)/flash_range_tb tb/flash_range_tb.sv rtl/flash_range.sv rtl/flash_encoder.sv
+	vvp -n $(RTL_DIR)/flash_range_tb
 
 test-python:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# ngspice smoke test of the d_cosim encoder
+# ngspice smoke tests of the d_cosim libraries
 # A library that fails to load only prints a line and leaves the outputs at zero, so we look for it.
-test-cosim: $(COSIM_LIB)
-	ngspice -b tests/cases/cosim_smoke.sp > $(COSIM_DIR)/cosim_smoke.log 2>&1; \
-	status=$$?; \
-	grep -E 'FAIL|failed to load|cosim_smoke:' $(COSIM_DIR)/cosim_smoke.log; \
-	if grep -q 'failed to load simulation binary' $(COSIM_DIR)/cosim_smoke.log; then exit 1; fi; \
-	grep -q '^cosim_smoke: [0-9]* passed, 0 failed$$' $(COSIM_DIR)/cosim_smoke.log || exit 1; \
-	exit $$status
+SMOKE := cosim_smoke range_smoke
+
+test-cosim: $(COSIM_LIBS)
+	@for deck in $(SMOKE); do \
+	    ngspice -b tests/cases/$$deck.sp > $(COSIM_DIR)/$$deck.log 2>&1; \
+	    status=$$?; \
+	    grep -E "FAIL|failed to load|$$deck:" $(COSIM_DIR)/$$deck.log; \
+	    if grep -q 'failed to load simulation binary' $(COSIM_DIR)/$$deck.log; then exit 1; fi; \
+	    grep -q "^$$deck: [0-9]* passed, 0 failed$$" $(COSIM_DIR)/$$deck.log || exit 1; \
+	    [ $$status = 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build

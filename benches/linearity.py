@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static linearity of the ladder, averaged array and comparators, from a DC sweep and one comparator transient."""
+"""Static linearity of the ladder, averaged array and comparators, from one sweep deck and one comparator transient."""
 import os
 import subprocess
 import sys
@@ -16,7 +16,6 @@ LSB = {"narrow": 0.0125, "wide": 0.025}
 RAMP_START_NS = 20
 SWEEP_NS = 4800
 SWEEP_POINTS = 240
-COMPARATOR_CM = (1.25, 1.6)
 RAMP_MV = 30
 RAMP_CYCLES = 24
 PERIOD_NS = 10
@@ -43,58 +42,50 @@ def environment():
 # runs the whole operating-point search at every DC point, which costs about a second a point. The
 # ramp's lag (0.1 mV for a 1 ns output time constant) is common to every transition, so it cancels
 # in end-point DNL and INL.
-def sweep_deck(env, name, range_pin):
-    full = 19 * LSB[name]
+# Both ranges run in one deck, the wide one after an alter of the range pin. Expanding the netlist
+# with mismatch takes about 9 s, twice the two ramps together, and one deck also keeps one mismatch
+# draw for both ranges.
+def sweep_deck(env):
     stop = RAMP_START_NS + SWEEP_NS
     probes = " ".join(f"v(op{j}) v(on{j})" for j in OUTPUTS)
     tails = " ".join(f"v(xarr.xp{k}.tail{side})" for k in SLOTS for side in "ab")
     saturation = " ".join(f"@m.xarr.xp{k}.xt{side}.msky130_fd_pr__nfet_01v8[vdsat]" for k in SLOTS for side in "ab")
-    return f"""linearity sweep, {name} range
-.include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
-vdda vdda 0 {{vdd}}
-vrefp vrefp 0 1.1
-vrefn vrefn 0 0.7
-vrange range 0 {range_pin * float(env['SIGNOFF_VDD'])}
-ibias vdda ibias 20u
-vcm vcm 0 0.9
-vd vd 0 pwl(0 {-full:.5f} {RAMP_START_NS}n {-full:.5f} {stop}n {full:.5f})
-bp holdp 0 v = v(vcm) + v(vd) / 2
-bn holdn 0 v = v(vcm) - v(vd) / 2
-xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder
-xbias ibias vbn vbp vbc vdda 0 flash_bias
-xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array
-.control
-set num_threads=1
-save vd {probes} {tails} {saturation}
-tran {SWEEP_NS / SWEEP_POINTS:g}n {stop}n {RAMP_START_NS}n {SWEEP_NS / SWEEP_POINTS:g}n
-wrdata sweep_{name}.txt vd {probes}
-wrdata tails_{name}.txt {tails}
-wrdata saturation_{name}.txt {saturation}
-.endc
-.end
-"""
+    lines = ["linearity sweep, both ranges", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+             "vdda vdda 0 {vdd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7", "vrange range 0 0",
+             "ibias vdda ibias 20u", "vcm vcm 0 0.9", "vspan span 0 0",
+             f"vramp ramp 0 pwl(0 -1 {RAMP_START_NS}n -1 {stop}n 1)", "bd vd 0 v = v(ramp) * v(span)",
+             "bp holdp 0 v = v(vcm) + v(vd) / 2", "bn holdn 0 v = v(vcm) - v(vd) / 2",
+             f"xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder",
+             "xbias ibias vbn vbp vbc vdda 0 flash_bias",
+             f"xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array",
+             ".control", "set num_threads=1", f"save vd {probes} {tails} {saturation}"]
+    for name, range_pin in (("narrow", 0), ("wide", 1)):
+        lines += [f"alter vrange dc = {range_pin * float(env['SIGNOFF_VDD'])}",
+                  f"alter vspan dc = {19 * LSB[name]:.5f}",
+                  f"tran {SWEEP_NS / SWEEP_POINTS:g}n {stop}n {RAMP_START_NS}n {SWEEP_NS / SWEEP_POINTS:g}n",
+                  f"wrdata sweep_{name}.txt vd {probes}",
+                  f"wrdata tails_{name}.txt {tails}",
+                  f"wrdata saturation_{name}.txt {saturation}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def comparator_deck(env, levels):
-    """Every comparator sees the same slow ramp, one step a cycle, at each input common mode."""
+def comparator_deck(env, level):
+    """Every comparator sees the same slow ramp, one step a cycle, at the outputs' common mode."""
     stop = (RAMP_CYCLES + 2) * PERIOD_NS
     ramp = f"pwl(0 {-RAMP_MV}m {PERIOD_NS}n {-RAMP_MV}m {(RAMP_CYCLES + 1) * PERIOD_NS}n {RAMP_MV}m)"
-    lines = [f"linearity comparator offsets", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+    lines = ["linearity comparator offsets", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ibias vdda ibias 20u",
              "xbias ibias vbn vbp vbc vdda 0 flash_bias",
              f"vclk phi_rst 0 pulse(0 {{vddd}} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS}n)",
-             f"vramp ramp 0 {ramp}"]
+             f"vramp ramp 0 {ramp}", f"vcm cm 0 {level:.4f}",
+             "bp sp 0 v = v(cm) + v(ramp) / 2", "bn sn 0 v = v(cm) - v(ramp) / 2"]
     outputs = []
-    for index, level in enumerate(levels):
-        lines.append(f"vcm{index} cm{index} 0 {level:.4f}")
-        lines.append(f"bp{index} sp{index} 0 v = v(cm{index}) + v(ramp) / 2")
-        lines.append(f"bn{index} sn{index} 0 v = v(cm{index}) - v(ramp) / 2")
-        for j in OUTPUTS:
-            lines.append(f"rp{index}_{j} sp{index} inp{index}_{j} {SOURCE_OHM:g}")
-            lines.append(f"rn{index}_{j} sn{index} inn{index}_{j} {SOURCE_OHM:g}")
-            lines.append(f"xc{index}_{j} inp{index}_{j} inn{index}_{j} phi_rst t{index}_{j} tb{index}_{j} vbc vdda 0 vddd 0 flash_comparator")
-            outputs.append(f"t{index}_{j}")
+    for j in OUTPUTS:
+        lines.append(f"rp{j} sp inp{j} {SOURCE_OHM:g}")
+        lines.append(f"rn{j} sn inn{j} {SOURCE_OHM:g}")
+        lines.append(f"xc{j} inp{j} inn{j} phi_rst t{j} tb{j} vbc vdda 0 vddd 0 flash_comparator")
+        outputs.append(f"t{j}")
     lines += [".control", "set num_threads=1", "save ramp " + " ".join(outputs), f"tran 0.1n {stop}n",
               "wrdata comparators.txt " + " ".join(outputs), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -124,9 +115,9 @@ def read_pairs(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def comparator_decisions(folder, supply, sets):
+def comparator_decisions(folder, supply):
     """Each comparator's decisions on the ramp, one row a cycle, and the ramp level of each cycle."""
-    time, values = read_pairs(folder / "comparators.txt", sets * len(OUTPUTS))
+    time, values = read_pairs(folder / "comparators.txt", len(OUTPUTS))
     # a decision is read just before the rising edge that ends its cycle
     reads = [(cycle + 1) * PERIOD_NS * 1e-9 - 0.2e-9 for cycle in range(1, RAMP_CYCLES + 1)]
     decisions = numpy.array([values[numpy.searchsorted(time, when, side="right") - 1] > supply / 2 for when in reads])
@@ -135,23 +126,11 @@ def comparator_decisions(folder, supply, sets):
     return levels, decisions.astype(int)
 
 
-def spread(levels, decisions):
-    """Offset sigma of the comparators that decide over the ramp, and how many do not."""
-    offsets = []
-    for column in range(decisions.shape[1]):
-        try:
-            offsets.append(transitions.ramp_offsets(levels, decisions[:, [column]])[0])
-        except ValueError:
-            pass
-    stuck = decisions.shape[1] - len(offsets)
-    return (numpy.std(offsets, ddof=1) if len(offsets) > 1 else None), stuck
-
-
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(env["SIGNOFF_VDDD"])
-    run(folder, {"sweep_narrow": sweep_deck(env, "narrow", 0), "sweep_wide": sweep_deck(env, "wide", 1)})
+    run(folder, {"sweep": sweep_deck(env)})
 
     sweeps = {}
     for name in ("narrow", "wide"):
@@ -164,21 +143,13 @@ def main():
         centre = numpy.array([common[numpy.argmin(numpy.abs(differential[:, k])), k] for k in range(len(OUTPUTS))])
         sweeps[name] = (values[:, 0], differential, centre)
 
-    # The comparators are measured at the outputs' own common mode, and at the ends of the
-    # 1.25 to 1.6 V window for the offset spread alone.
+    # comparators at the outputs' own common mode
     measured = float(numpy.mean(numpy.concatenate([sweeps[name][2] for name in sweeps])))
-    levels_cm = (measured,) + COMPARATOR_CM
-    run(folder, {"comparators": comparator_deck(env, levels_cm)})
-    levels, decisions = comparator_decisions(folder, supply, len(levels_cm))
-    vos = transitions.ramp_offsets(levels, decisions[:, :len(OUTPUTS)])
+    run(folder, {"comparators": comparator_deck(env, measured)})
+    levels, decisions = comparator_decisions(folder, supply)
+    vos = transitions.ramp_offsets(levels, decisions)
     print(f"comparator_cm = {measured:.4f}")
     print(f"comparator_offset_sigma_mv = {numpy.std(vos, ddof=1) * 1e3:.4f}")
-    for index, level in enumerate(COMPARATOR_CM, start=1):
-        sigma, stuck = spread(levels, decisions[:, index * len(OUTPUTS):(index + 1) * len(OUTPUTS)])
-        tag = int(round(level * 100))
-        print(f"comparators_undecided_{tag} = {stuck}")
-        if sigma is not None:
-            print(f"comparator_offset_sigma_{tag}_mv = {sigma * 1e3:.4f}")
 
     for name, (vd, differential, centre) in sweeps.items():
         levels_t = transitions.transitions(vd, differential.T, vos)

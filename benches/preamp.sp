@@ -9,8 +9,12 @@ vrange range 0 0
 ibias vdda ibias 20u
 
 * hold nodes, driven differentially around 0.9 V through 50 ohm
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac -0.5
+* vd ramps up and back down across the 0.4 Vpp range (17 LSB each way) for the crossings, and takes
+* each crossing as its DC level for the AC runs.
+vcm cm 0 0.9
+vd vd 0 dc 0 ac 1 pwl(0 -0.2125 20n -0.2125 1720n 0.2125 3420n -0.2125)
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
 rsp sp holdp 50
 rsn sn holdn 50
 
@@ -65,10 +69,16 @@ xc31 op31 on31 vddd t31 tb31 vbc vdda 0 vddd 0 flash_comparator
 .control
 set num_threads=1
 
-* Each output's zero crossing is found from its nominal threshold (j - 16) LSB of the 0.4 Vpp range:
-* one step on a slope of 9, then secant steps until the output is within 0.2 mV of zero. A search
-* that stalls or leaves +-1 LSB of the threshold counts the output in crossings_missing, and that
-* output is measured at its nominal threshold instead, so a lost crossing still shows as a low gain.
+* Every operating point with the ladder's selectors and the comparators' SR latches fails the direct
+* Newton iteration and ends in gmin stepping, so we skip the direct attempt.
+option noopiter
+
+* crossings
+* A slow triangle stands in for a DC search, which costs a full operating point a step. The output
+* lags the ramp by about 0.02 LSB, so each crossing is the mean of the rising and falling ones.
+save vd holdp holdn op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 op6 on6 op7 on7 op8 on8 op9 on9 op10 on10 op11 on11 op12 on12 op13 on13 op14 on14 op15 on15 op16 on16 op17 on17 op18 on18 op19 on19 op20 on20 op21 on21 op22 on22 op23 on23 op24 on24 op25 on25 op26 on26 op27 on27 op28 on28 op29 on29 op30 on30 op31 on31
+tran 5n 3420n 0 5n
+
 let lsb = 0.0125
 set in_mhz = "_mhz"
 set in_lsb = "_lsb"
@@ -80,67 +90,42 @@ set bw_min = 1e12
 set cm_min = 1e9
 set cm_max = -1e9
 
+* A crossing that is not found within 1 LSB of its threshold on both slopes counts in
+* crossings_missing, and the output is measured at its threshold, where a broken preamplifier shows
+* a low gain. bandwidth_min_mhz is then withheld, so a lost crossing fails the run even when its gain
+* at the threshold looks normal.
 foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  setplot tran1
   let nominal = ($j - 16) * lsb
-  set xn = "$&nominal"
-  set xa = "$xn"
-  alter vsp dc = 0.9 + $xa / 2
-  alter vsn dc = 0.9 - $xa / 2
-  op
   let d = v(op$j) - v(on$j)
-  set da = "$&d"
-  let x = ($xa) - ($da) / 9
-  set xb = "$&x"
-  set ok = 0
-  if abs(d) < 2e-4
-    set xb = "$xa"
-    set ok = 1
-  end
-
-  * secant steps
-  foreach step 1 2 3 4 5 6
-    if $ok = 0
-      alter vsp dc = 0.9 + $xb / 2
-      alter vsn dc = 0.9 - $xb / 2
-      op
-      let d = v(op$j) - v(on$j)
-      set db = "$&d"
-      let slope = (($db) - ($da)) / (($xb) - ($xa))
-      if abs(d) < 2e-4
-        set ok = 1
-      else
-        if abs(slope) < 0.5
-          set ok = 2
-        else
-          let x = ($xb) - ($db) / slope
-          if abs(x - ($xn)) > lsb
-            set ok = 2
-          else
-            set xa = "$xb"
-            set da = "$db"
-            set xb = "$&x"
-          end
-        end
-      end
-    end
-  end
-
-  if $ok = 1
-    let shift = (($xb) - ($xn)) / lsb
+  let cm = (v(op$j) + v(on$j)) / 2
+  let up = 1
+  let down = -1
+  let cmup = 0
+  meas tran up find v(vd) when d=0 rise=1
+  meas tran down find v(vd) when d=0 fall=1
+  meas tran cmup find cm when d=0 rise=1
+  let x = (up + down) / 2
+  if abs(up - nominal) < lsb & abs(down - nominal) < lsb
+    let shift = (x - nominal) / lsb
     echo "crossing_$j$in_lsb = $&shift"
+    echo "out_cm_$j = $&cmup"
+    if cmup < $cm_min
+      set cm_min = "$&cmup"
+    end
+    if cmup > $cm_max
+      set cm_max = "$&cmup"
+    end
   else
     echo "preamp: no zero crossing within 1 LSB of threshold $j; measured at the threshold"
     let count = $missing + 1
     set missing = "$&count"
-    alter vsp dc = 0.9 + $xn / 2
-    alter vsn dc = 0.9 - $xn / 2
-    op
+    let x = nominal
   end
-  let cm = (v(op$j) + v(on$j)) / 2
-  set cmj = "$&cm"
 
   * small signal at the crossing
-  ac dec 40 100k 5g
+  alter vd dc = $&x
+  ac dec 20 1meg 2g
   let gain = abs(v(op$j) - v(on$j)) / abs(v(holdp) - v(holdn))
   let glf = -1
   let fbw = -1
@@ -152,32 +137,28 @@ foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     if glf < $gain_min
       set gain_min = "$&glf"
     end
-    if fbw > 0
-      let fmhz = fbw / 1e6
-      echo "bandwidth_$j$in_mhz = $&fmhz"
-      if fmhz < $bw_min
-        set bw_min = "$&fmhz"
-      end
-    else
-      echo "preamp: bandwidth measure failed for output $j"
-      set bandwidth_failed = 1
-    end
-    if $cmj < $cm_min
-      set cm_min = "$cmj"
-    end
-    if $cmj > $cm_max
-      set cm_max = "$cmj"
-    end
   else
     echo "preamp: gain measure failed for output $j"
     set gain_failed = 1
   end
-  destroy all
+  if fbw > 0
+    let fmhz = fbw / 1e6
+    echo "bandwidth_$j$in_mhz = $&fmhz"
+    if fmhz < $bw_min
+      set bw_min = "$&fmhz"
+    end
+  else
+    echo "preamp: bandwidth measure failed for output $j"
+    set bandwidth_failed = 1
+  end
+  destroy
 end
 
 echo "crossings_missing = $missing"
 if $gain_failed = 0
   echo "gain_min = $gain_min"
+end
+if $missing = 0
   echo "out_cm_min = $cm_min"
   echo "out_cm_max = $cm_max"
   if $bandwidth_failed = 0

@@ -27,16 +27,20 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        0.1 V at ss_cold.
      - high
      - Tails in weak inversion, Vdsat at most 80 mV at ss_cold.
-     - ``linearity`` prints ``tail_margin_mv`` (lowest tail Vds less its Vdsat) at every
-       corner; ``convert`` runs the wide range at ss_cold.
+     - ``linearity`` prints ``tail_margin_wide_mv`` (lowest tail Vds less its Vdsat) at every
+       corner; ``convert`` runs the wide range at ss_cold. Open: the margin is negative at
+       ss_cold and ss_hot (``tail_headroom`` in pending).
    * - DR3
      - The hold node carries 43 gates with Miller Cgd (2.5 to 4 pF), so 350 ohm cannot settle a
        full-scale step in the track window, and the load changes with level.
      - high
      - Hold node budgeted as C_H plus gates, R_on at most 150 ohm at ss_cold, settling within
        5 ns minus t_d at 45 % duty.
-     - ``convert`` (full-scale steps) at every corner; ``th`` bench prints settling, R_on and
-       pedestal. The model's tracking time constant is open until the model is built.
+     - ``th``, loaded by the preamplifier array itself, holds the residual of a full-scale step
+       to 0.1 LSB (row ``th_settling``), with R_on and pedestal rows; ``convert`` steps full
+       scale at every corner. The array's outputs settling through the input Cgd left 5.8 mV
+       at ss_hot until the hold gates were neutralized (``doc/failures/th-array-settling.md``).
+       The model's tracking time constant is open until the model is built.
    * - DR4
      - Gain budgeted as gm R0 ignores r_out; the centre gain at ss_hot falls from 9.2 to 7.6.
      - high
@@ -47,8 +51,10 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        resistors.
      - medium
      - Gain sized at the lowest R0 at 125 C, bandwidth at the highest.
-     - Open: the crossing runs of the ``preamp`` bench are not done yet (``crossings`` in
-       pending).
+     - ``make crossings`` runs ``preamp`` at the crossings (``doc/crossings.md``), and the
+       configuration ``flash_adc_crossing`` holds the gain at ss, 1.71 V, 125 C with low
+       resistors to 8. Open: it is 6.82 there (``preamp_gain_res_low`` in pending, seven
+       attempts in ``doc/failures/preamp-low-resistance-gain.md``).
    * - DR6
      - ECF 2.5 with D = 4 is impossible: reaching 5 % within 4 needs R1/R0 of 0.59, where ECF
        is 2.2.
@@ -76,20 +82,134 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        fixed by ibias.
      - medium
      - Window 1.25 to 1.6 V; the comparator works at 1.6 V at ff_cold.
-     - ``convert`` at ff_cold; ``linearity`` prints the comparator offset spread at 1.25 V
-       and 1.6 V and the output common mode at every corner; ``comparator`` bench at both.
+     - ``convert`` at ff_cold; ``linearity`` prints the output common mode at every corner;
+       ``comparator`` decides 1 mV at 1.25 V and 1.6 V at every corner (row
+       ``comparator_cm``). Open as a budget: at ss_cold the comparator's front end loses its
+       gain above about 1.45 V, above the highest output CM there (``comparator_cm_window``).
    * - DR10
      - Fault reruns and the whole-converter transient were left out of the CPU budget.
      - medium
      - ``convert`` runs the 64 code centres once; faults aim at short benches.
-     - CPU time of each bench is recorded in the README.
+     - CPU time of each bench is recorded in the README, and each is within its share.
    * - DR11
      - Tracking resumes t_d after the latch edge while a slow decision still regenerates.
      - low
      - t_d at least three regeneration time constants at ss_hot.
-     - ``comparator`` bench prints ``dr11_errors`` at every corner.
+     - ``comparator`` bench, row ``comparator_dr11`` at every corner; ``th`` holds t_d to 0.5
+       to 1 ns (row ``th_track_delay``).
    * - DR12
      - The settling budget was longer than the track window.
      - low
      - Budget stated against the window.
-     - The runs of DR3.
+     - The runs of DR3; ``th`` prints the track window it measures (``track_ns``).
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was read again against its benches and the first sign-off run, and two
+more cases came from an outside reading of the plan. The rows below follow the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - Minimum inverters drove the range lines into 86 selectors, so at ss_hot the lines crossed
+       mid-rail 8 to 20 ns after the pin, with both halves of each selector on in between.
+     - high
+     - Tapered range drivers with edges under 0.5 ns, break before make between the narrow and
+       wide devices.
+     - ``ladder`` prints the range line edges and the break-before-make gap at every corner;
+       ``convert`` toggles the range both ways.
+   * - DR14
+     - The range pin acted on the ladder at once, so a toggle just after a sampling edge moved the
+       references under a decision, and the code after a toggle could belong to either range.
+     - high
+     - range is sampled at the start of each track phase by the range logic, and the range of
+       every code leaves beside it as ``code_range``.
+     - ``convert`` toggles at three phases in both directions with telling codes next to each
+       toggle and checks every code and its ``code_range``; ``make test-rtl`` toggles at 25
+       phases of the cycle.
+   * - DR15
+     - Preamplifier kickback on a 20 kohm ladder with 2.5 pF of lines recovers with a 3 ns time
+       constant, leaving 0.15 to 1 LSB at the next decision.
+     - medium
+     - Lower R_u. It went to 50 ohm, below the planned 100 ohm floor, because the lines must also
+       be close to their taps by the sampling edge after a range change
+       (``doc/failures/convert-first-sample-after-range-change.md``).
+     - ``ladder`` prints the worst reference error at the next decision after a full-scale step
+       and after each range change (row ``ladder_recovery``), and the held sample's error after
+       each range change (row ``ladder_range_hold``), every corner.
+   * - DR16
+     - A 50 to 100 um route from preamplifier to comparator adds 5 to 10 fF, which the 162 MHz
+       of the first cut cannot carry.
+     - medium
+     - Comparators at the array's pitch; bandwidth margin on the schematic.
+     - ``preamp`` on the schematic now; on the extracted array once it is drawn
+       (``drawn_array`` in pending).
+   * - DR17
+     - At 1.71 V, 125 C with low resistors the lowest gain was 6.93 (ss) to 7.57 (ff).
+     - medium
+     - Gain held at the lowest R0 within the bandwidth at the highest.
+     - ``make crossings`` runs ``preamp`` there and records it in ``doc/crossings.md``.
+   * - DR18
+     - Adjacent ROM lines share Gray bits behind one NAND delay, so a routed skew above about
+       0.1 ns can drop a shared bit while a late comparator resolves.
+     - low
+     - None needed for function; the rate is tiny at the measured regeneration.
+     - Not built yet: the flow's skew report and the datasheet's rate (``encoder_flow``,
+       ``datasheet`` in pending).
+   * - DR19
+     - ``convert`` drove clk, range and rst_n straight from ideal sources.
+     - medium
+     - 50 ohm on each.
+     - ``convert``; the ``th`` bench is loaded by the preamplifier array itself.
+   * - DR20
+     - The whole CI took 70 minutes on 8 cores before the drawn array, model and flow.
+     - high
+     - Each bench within its share of about 240 CPU-minutes.
+     - CPU time of every bench and CI's wall time in the README.
+   * - DR21
+     - An asynchronous release of rst_n inside a clock edge's recovery time lets each Gray
+       flip-flop leave reset on its own, for example binary 31 for 20.
+     - low
+     - rst_n is released through two flip-flops on clk_logic, which also clear the encoder.
+     - ``make test-rtl`` releases rst_n at 100 phases of the cycle and checks every code.
+   * - DR22
+     - range_q, the taper and break before make take 1 to 1.5 ns at ss, so the ladder has about
+       7.5 ns to settle after a range change rather than 9 ns.
+     - low
+     - The window is stated as 10 ns less t_d less the range path's delay.
+     - ``ladder`` drives the selectors through the range flip-flop and the taper.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - A comparator resolving late near threshold 17 turns ROM line 16 off and line 17 on through
+       different gates; if the routed skew into a shared Gray bit exceeds the make-before-break
+       of t and tb, the register can load 10000 or 10001 (31 or 30 for 16 or 17).
+     - low
+     - Holds only as DR18. The routed skew between adjacent lines into each shared bit must stay
+       under the NAND delay that t and tb overlap by.
+     - Not built yet (``encoder_flow`` in pending).
+   * - B
+     - A range change while converting could load a code decided on moving references, or a code
+       of one range read as the other.
+     - high
+     - Holds; fixed as DR13 and DR14.
+     - ``convert`` and ``make test-rtl`` as for DR14.

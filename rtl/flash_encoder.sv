@@ -3,6 +3,9 @@
 // and that line selects its Gray code from an OR-plane ROM. We register the Gray code and decode it to offset
 // binary after the register, so a comparator still changing at the clock edge (t = tb = 1 for a moment)
 // lights two adjacent lines and costs at most one LSB instead of a jump through the binary code.
+// That holds only while the routed skew from two adjacent lines into a Gray bit they share stays under
+// the one NAND delay by which t and tb overlap; a larger skew lets a late comparator drop the bit at the
+// register edge (for example 10000 for 11000, binary 31 for 16), so the flow must report it.
 
 `timescale 1ns / 1ps
 

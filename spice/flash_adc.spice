@@ -1,7 +1,7 @@
 * flash_adc: 5-bit 100 MS/s flash converter, top level
 
-.subckt flash_adc vinp vinn vrefp vrefn ibias clk range rst_n code4 code3 code2 code1 code0 vdda vssa vddd
-+ vssd
+.subckt flash_adc vinp vinn vrefp vrefn ibias clk range rst_n code4 code3 code2 code1 code0 code_range vdda
++ vssa vddd vssd
 
 * clock phases
 xclock clk phi_trk phi_trk_b phi_rst clk_logic vddd vssd flash_clock
@@ -10,7 +10,7 @@ xclock clk phi_trk phi_trk_b phi_rst clk_logic vddd vssd flash_clock
 xth vinp vinn holdp holdn phi_trk phi_trk_b vdda vssa flash_th
 
 * ladder and bias
-xladder vrefp vrefn range rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rp16 rp17 rp18
+xladder vrefp vrefn range_q rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rp16 rp17 rp18
 + rp19 rp20 rp21 rp22 rp23 rp24 rp25 rp26 rp27 rp28 rp29 rp30 rp31 rp32 rp33 rp34 rp35 rp36 rp37 rp38 rp39
 + rp40 rp41 rp42 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19
 + rn20 rn21 rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40
@@ -24,7 +24,7 @@ xarray holdp holdn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 r
 + rn21 rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40 rn41
 + rn42 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21 op22
 + op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
-+ on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 range vbn vbp vdda vssa
++ on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 range_q vbn vbp vdda vssa
 + flash_preamp_array
 
 * comparators
@@ -124,23 +124,29 @@ cwtb30 tb30 vssd 5f
 cwt31 t31 vssd 5f
 cwtb31 tb31 vssd 5f
 
-* encoder through d_cosim
+* encoder and range logic through d_cosim
 * The bridges switch at half of vddd with 20 ps delays, because the XSPICE default of 1 ns would
-* move the register edge against the comparator decisions.
+* move the register edge against the comparator decisions. Each library's outputs follow their clock
+* edge by the model's own 1 ns delay, a slow flip-flop's clock to output. A second d_cosim instance
+* needs its own irreversible rank, or ngspice crashes at the first step.
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
-.model encoder d_cosim simulation="$ROOT/build/cosim/flash_encoder_cosim.so"
-abridge_in [clk_logic rst_n tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18
-+ tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
-+ t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ] [ d_clk d_rst_n d_tb1 d_tb2 d_tb3
-+ d_tb4 d_tb5 d_tb6 d_tb7 d_tb8 d_tb9 d_tb10 d_tb11 d_tb12 d_tb13 d_tb14 d_tb15 d_tb16 d_tb17 d_tb18 d_tb19
-+ d_tb20 d_tb21 d_tb22 d_tb23 d_tb24 d_tb25 d_tb26 d_tb27 d_tb28 d_tb29 d_tb30 d_tb31 d_t1 d_t2 d_t3 d_t4 d_t5
-+ d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23
-+ d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 ] bridge_in
-aencoder [d_clk d_rst_n d_tb31 d_tb30 d_tb29 d_tb28 d_tb27 d_tb26 d_tb25 d_tb24 d_tb23 d_tb22 d_tb21 d_tb20
-+ d_tb19 d_tb18 d_tb17 d_tb16 d_tb15 d_tb14 d_tb13 d_tb12 d_tb11 d_tb10 d_tb9 d_tb8 d_tb7 d_tb6 d_tb5 d_tb4
+.model encoder d_cosim simulation="$ROOT/build/cosim/flash_encoder_cosim.so" delay=1n
+.model range_logic d_cosim simulation="$ROOT/build/cosim/flash_range_cosim.so" delay=1n
++ irreversible=2
+abridge_in [clk_logic phi_trk rst_n range tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
++ tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
++ t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ] [ d_clk d_trk d_rst_n d_range
++ d_tb1 d_tb2 d_tb3 d_tb4 d_tb5 d_tb6 d_tb7 d_tb8 d_tb9 d_tb10 d_tb11 d_tb12 d_tb13 d_tb14 d_tb15 d_tb16 d_tb17
++ d_tb18 d_tb19 d_tb20 d_tb21 d_tb22 d_tb23 d_tb24 d_tb25 d_tb26 d_tb27 d_tb28 d_tb29 d_tb30 d_tb31 d_t1 d_t2 d_t3
++ d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22
++ d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 ] bridge_in
+arange [d_clk d_trk d_rst_n d_range] [d_range_q d_code_range d_rst_sync_n] range_logic
+aencoder [d_clk d_rst_sync_n d_tb31 d_tb30 d_tb29 d_tb28 d_tb27 d_tb26 d_tb25 d_tb24 d_tb23 d_tb22 d_tb21
++ d_tb20 d_tb19 d_tb18 d_tb17 d_tb16 d_tb15 d_tb14 d_tb13 d_tb12 d_tb11 d_tb10 d_tb9 d_tb8 d_tb7 d_tb6 d_tb5 d_tb4
 + d_tb3 d_tb2 d_tb1 d_t31 d_t30 d_t29 d_t28 d_t27 d_t26 d_t25 d_t24 d_t23 d_t22 d_t21 d_t20 d_t19 d_t18 d_t17
 + d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 ] [d_code4 d_code3
 + d_code2 d_code1 d_code0] encoder
-abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0] [code4 code3 code2 code1 code0] bridge_out
+abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_range d_range_q] [code4 code3 code2 code1 code0
++ code_range range_q] bridge_out
 .ends flash_adc

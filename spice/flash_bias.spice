@@ -3,7 +3,7 @@
 .subckt flash_bias ibias vbn vbp vbc vdda vssa
 
 * input diode
-* Same fingers as the preamplifier tails, 20 uA to 78 uA. The series resistor holds its drain
+* Fingers near those of the preamplifier tails, 20 uA to 94 uA. The series resistor holds its drain
 * at 0.2 to 0.4 V, close to the tails' own Vds, because the weak-inversion ratio moves with Vds.
 xrd ibias d0 vssa sky130_fd_pr__res_high_po w=0.35 l=12
 xn0 d0 ibias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -14,7 +14,7 @@ xrbn ibias vbn vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xcbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bleeder line
-* 20 uA into a pfet diode of 1/3.2 of a bleeder. The nfet level shifter sets the diode's gate one Vgs
+* 20 uA into a pfet diode of 1/3.8 of a bleeder. The nfet level shifter sets the diode's gate one Vgs
 * below its drain, which brings its Vsd to 0.3 to 0.5 V, near the bleeders' own, and holds the
 * bleeder to tail ratio over corners.
 xn1 vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16

@@ -6,7 +6,7 @@
 .subckt flash_preamp_unit inp refp inn refn op on vbn vbp vdda vssa
 
 * input pairs
-* 40 uA each at 2.5 uA/um: gm/ID 13.5 and VA 5.8 V (ss_hot table, L 0.5), gm/ID 16 at tt.
+* 47 uA each at 2.9 uA/um: gm/ID near 13 and VA 5.8 V (ss_hot table, L 0.5).
 * WL 8 um2 keeps the four devices near 3.5 mV of the 4.2 mV raw offset.
 xa1 on inp taila vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xa2 op refp taila vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -14,30 +14,37 @@ xb1 op inn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.6
 xb2 on refn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * tails
-* 78 uA at 0.83 uA/um, gm/ID 20 and Vdsat 70 mV (ss_cold table, L 1). A pair on the 0.70 V tap
+* 94 uA at 0.83 uA/um, gm/ID 20 and Vdsat 70 mV (ss_cold table, L 1). A pair on the 0.70 V tap
 * leaves its tail only 66 mV at ss_cold, so the tails run in weak inversion.
-xta taila vbn vssa vssa sky130_fd_pr__nfet_01v8 w=93.6 l=1 nf=8 ad=13.57 as=16.96 pd=95.92 ps=119.9
-xtb tailb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=93.6 l=1 nf=8 ad=13.57 as=16.96 pd=95.92 ps=119.9
+xta taila vbn vssa vssa sky130_fd_pr__nfet_01v8 w=112.32 l=1 nf=8 ad=16.29 as=20.36 pd=114.64 ps=143.3
+xtb tailb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=112.32 l=1 nf=8 ad=16.29 as=20.36 pd=114.64 ps=143.3
 
 * loads
-* R0 is 28 kohm at tt and 34 kohm at ss_hot. Two lvt drains and a bleeder give r_out near 30 kohm,
-* so R0 || r_out sets a gain of 9.2 at ss_hot.
-xr0p vdda op vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
-xr0n vdda on vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
+* R0 is 23 kohm at tt and 28 kohm at ss_hot. Two lvt drains and a bleeder give r_out near 25 kohm,
+* so R0 || r_out sets a gain of 8.9 at ss_hot. Current and R0 were both scaled by 1.2 from the first
+* cut, which kept gain and output CM and paid for the hold-side neutralization below.
+xr0p vdda op vssa sky130_fd_pr__res_high_po w=0.35 l=22.67
+xr0n vdda on vssa sky130_fd_pr__res_high_po w=0.35 l=22.67
 
 * bleeders
-* About 67 uA of each load's 78 uA, which leaves R0 a drop of 0.34 to 0.41 V.
+* About 80 uA of each load's 94 uA, which leaves R0 a drop of 0.34 to 0.41 V.
 * gm/ID 8 at 2.6 uA/um and Vdsat 0.21 V (ss_hot table, L 0.5). The output CM follows the small
 * difference between tail and bleeder currents, so both lines come from the same bias input.
-xbp op vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
-xbn on vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+xbp op vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xbn on vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * neutralization
-* The ladder taps are some 15 kohm, and each reference gate carries its device's Cgd from an output
-* that swings with the full gain. 5.4 fF from the opposite output cancels that current, which
-* would otherwise cut the bandwidth from 172 to 125 MHz at ss_hot.
+* Each reference gate carries its device's Cgd from an output that swings with the full gain. 5.4 fF
+* from the opposite output cancels that current, which cut the bandwidth from 172 to 125 MHz at ss_hot
+* on the first ladder and now keeps kickback off the reference lines.
 xcnp on refp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xcnn op refn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* The hold gates need the same. Without it the outputs settling through Cgd left 5.8 mV on the held
+* sample after a full-scale step at ss_hot. The cap is a compromise: larger ones settle that step
+* better, but over-cancel the saturated devices' Cgd when every output swings at once in the hold
+* phase after a range change (0.18 LSB at 1.35 um against 0.59 LSB at 1.75 um, ss_cold).
+xcip op inp sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xcin on inn sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 
 .ends flash_preamp_unit
 
@@ -48,10 +55,10 @@ xcnn op refn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * The switch is a lone pfet because the outputs sit at 1.25 to 1.6 V, where an nfet would not
 * conduct. Its 1 to 3 kohm is part of the rx branch, split around it so the link is symmetric.
 .subckt flash_preamp_link a b sel vdda vssa
-xry a b vssa sky130_fd_pr__res_high_po w=0.35 l=27.2
-xrxa a ma vssa sky130_fd_pr__res_high_po w=0.35 l=4.46
+xry a b vssa sky130_fd_pr__res_high_po w=0.35 l=22.67
+xrxa a ma vssa sky130_fd_pr__res_high_po w=0.35 l=3.717
 xsw ma sel mb vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrxb mb b vssa sky130_fd_pr__res_high_po w=0.35 l=4.46
+xrxb mb b vssa sky130_fd_pr__res_high_po w=0.35 l=3.717
 .ends flash_preamp_link
 
 .subckt flash_preamp_array
@@ -64,11 +71,18 @@ xrxb mb b vssa sky130_fd_pr__res_high_po w=0.35 l=4.46
 + on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 range vbn vbp vdda vssa
 
 * range buffer
-* sel follows range, low in the 0.4 Vpp range
+* sel follows range, low in the 0.4 Vpp range. It drives the 84 link switches and the line along the
+* row, about 0.7 pF, so it tapers by three to four a stage to keep its edges near 0.2 ns (0.23 ns rising
+* at ss_hot and ss_cold) against the 0.5 ns allowed.
 xi1p range_b range vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi1n range_b range vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi2p sel range_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi2n sel range_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2p range_d range_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xi2n range_d range_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xi3p sel_b range_d vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xi3n sel_b range_d vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi4p sel sel_b vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xi4n sel sel_b vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+cw_sel sel vssa 100f
 
 * preamplifiers, slot k is j = k - 5; slots 0 to 5 and 37 to 42 are dummies
 xp0 holdp rp0 holdn rn0 dp0 dn0 vbn vbp vdda vssa flash_preamp_unit

@@ -37,15 +37,57 @@ class StimulusTest(unittest.TestCase):
             before = [value for time, value in points if time <= edge]
             self.assertAlmostEqual(before[-1], millivolts)
 
-    def test_range_toggles_once_between_decisions(self):
-        points = convert_stimulus.range_pwl()
-        self.assertEqual([value for _, value in points], [0, 0, 1])
-        first_wide = next(edge for edge, pin, _, _ in convert_stimulus.samples() if pin == 1)
-        last_narrow = max(edge for edge, pin, _, _ in convert_stimulus.samples() if pin == 0)
-        start = points[1][0]
-        # after the last fine-range decision (falling edge), before the next one
-        self.assertGreater(start, last_narrow + convert_stimulus.PERIOD_NS / 2)
-        self.assertLess(points[2][0], first_wide + convert_stimulus.PERIOD_NS / 2)
+    def test_toggles_at_three_phases_both_ways(self):
+        toggles = convert_stimulus.toggle_times()
+        seen = {(name, level) for _, level, name in toggles}
+        self.assertEqual(seen, {(name, level) for name in ("after_sampling_edge", "before_falling_edge", "late_in_track")
+                                for level in (0, 1)})
+
+    def test_toggle_phase_against_the_last_old_sample(self):
+        """Each change lands where its name says, relative to the sampling edge of the last old-range
+        sample, and the range pin waveform follows the changes."""
+        samples = convert_stimulus.samples()
+        period = convert_stimulus.PERIOD_NS
+        for time, level, name in convert_stimulus.toggle_times():
+            last_old = max(edge for edge, pin, _, _ in samples if edge < time + period and pin != level)
+            first_new = min(edge for edge, pin, _, _ in samples if edge > last_old and pin == level)
+            self.assertAlmostEqual(first_new - last_old, period)
+            offset = time - last_old
+            if name == "after_sampling_edge":
+                self.assertTrue(0 < offset < 1)
+            elif name == "before_falling_edge":
+                self.assertTrue(period / 2 - 1 < offset < period / 2)
+            else:
+                self.assertTrue(-2 < offset < 0)
+        levels = [value for _, value in convert_stimulus.range_pwl()]
+        self.assertEqual(levels[0], 0)
+        self.assertEqual(levels[1::2], [0, 1, 0, 1, 0, 1])
+        self.assertEqual(levels[2::2], [1, 0, 1, 0, 1, 0])
+
+    def test_codes_next_to_each_toggle_tell_the_ranges_apart(self):
+        samples = convert_stimulus.samples()
+        for a, b in zip(samples, samples[1:]):
+            if a[1] != b[1]:
+                for _, pin, millivolts, code in (a, b):
+                    other = convert_stimulus.code_of(millivolts - 0.01, 1 - pin), convert_stimulus.code_of(
+                        millivolts + 0.01, 1 - pin)
+                    self.assertNotIn(code, other)
+
+    def test_code_of(self):
+        self.assertEqual(convert_stimulus.code_of(0.0, 0), 16)
+        self.assertEqual(convert_stimulus.code_of(-0.1, 0), 15)
+        self.assertEqual(convert_stimulus.code_of(156.0, 0), 28)
+        self.assertEqual(convert_stimulus.code_of(156.0, 1), 22)
+        self.assertEqual(convert_stimulus.code_of(-400.0, 1), 0)
+        self.assertEqual(convert_stimulus.code_of(400.0, 0), 31)
+        self.assertFalse(convert_stimulus.telling(15, 0))
+        self.assertFalse(convert_stimulus.telling(31, 1))
+        self.assertTrue(convert_stimulus.telling(28, 0))
+
+    def test_checks_carry_the_range(self):
+        checks = convert_stimulus.check_times()
+        self.assertEqual(len(checks), 64)
+        self.assertEqual(sorted(rng for _, _, rng in checks), [0] * 32 + [1] * 32)
 
 
 class PostTest(unittest.TestCase):
@@ -57,31 +99,34 @@ class PostTest(unittest.TestCase):
         path.write_text("\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
         return path
 
-    def waveform(self, codes, supply=1.8):
+    def waveform(self, codes, ranges=None, supply=1.8):
+        ranges = ranges or [0] * len(codes)
         rows = []
-        for index, code in enumerate(codes):
+        for index, (code, range_bit) in enumerate(zip(codes, ranges)):
             time = index * 10e-9
-            bits = [(code >> shift) & 1 for shift in range(4, -1, -1)]
+            bits = [(code >> shift) & 1 for shift in range(4, -1, -1)] + [range_bit]
             rows.append([value for bit in bits for value in (time, bit * supply)])
         return rows
 
     def test_codes_read_msb_first(self):
-        path = self.write(self.waveform([0, 1, 16, 31, 5, 26, 10, 21, 3, 30]))
-        _, codes = convert_post.read_codes(path, 1.8)
+        path = self.write(self.waveform([0, 1, 16, 31, 5, 26, 10, 21, 3, 30], [0, 1, 1, 0, 0, 0, 1, 0, 0, 1]))
+        _, codes, ranges = convert_post.read_codes(path, 1.8)
         self.assertEqual(list(codes), [0, 1, 16, 31, 5, 26, 10, 21, 3, 30])
+        self.assertEqual(list(ranges), [0, 1, 1, 0, 0, 0, 1, 0, 0, 1])
 
-    def test_counts_wrong_codes(self):
-        path = self.write(self.waveform([0, 1, 16, 31, 5, 26, 10, 21, 3, 30]))
-        time, codes = convert_post.read_codes(path, 1.8)
-        checks = [(1.0, 0), (11.0, 1), (21.0, 17), (31.0, 31), (41.0, 4)]
-        errors = convert_post.code_errors(time, codes, checks)
-        self.assertEqual([(when, want, got) for when, want, got in errors], [(21.0, 17, 16), (41.0, 4, 5)])
+    def test_counts_wrong_codes_and_ranges(self):
+        path = self.write(self.waveform([0, 1, 16, 31, 5, 26, 10, 21, 3, 30], [0, 0, 0, 1, 1, 1, 0, 0, 0, 0]))
+        time, codes, ranges = convert_post.read_codes(path, 1.8)
+        checks = [(1.0, 0, 0), (11.0, 1, 1), (21.0, 17, 0), (31.0, 31, 1), (41.0, 4, 0)]
+        errors = convert_post.code_errors(time, codes, ranges, checks)
+        self.assertEqual(errors, [(11.0, "code_range", 1, 0), (21.0, "code", 17, 16), (41.0, "code", 4, 5),
+                                  (41.0, "code_range", 0, 1)])
 
     def test_check_after_run_raises(self):
         path = self.write(self.waveform([0] * 10))
-        time, codes = convert_post.read_codes(path, 1.8)
+        time, codes, ranges = convert_post.read_codes(path, 1.8)
         with self.assertRaises(ValueError):
-            convert_post.code_errors(time, codes, [(200.0, 0)])
+            convert_post.code_errors(time, codes, ranges, [(200.0, 0, 0)])
 
     def test_garbled_file_raises(self):
         path = self.write([[0, 1, 2]] * 12)
