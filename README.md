@@ -144,4 +144,4 @@ Each bench alone at tt, `signoff sim signoff/flash_adc.toml BENCH --corner tt` o
 
 The whole `signoff run signoff/flash_adc.toml` took 7,610 CPU-seconds (127 CPU-minutes) and 25 minutes
 on 8 cores, while `make crossings` ran beside it on three.
-CI (`.ci/run` on a clean clone) took CI_MINUTES minutes on 8 cores.
+CI (`.ci/run` on a clean clone of this tree's code, 2026-12-21) took 1,240 s, about 21 minutes, on 8 cores.
