@@ -48,13 +48,9 @@ def table(config, results):
              "schematic netlists at the crossings of benches/crossings.toml. Figures outside their budget carry an",
              "asterisk, and a run that gave no figure is marked failed.", ""]
     for bench in [entry["name"] for entry in config["bench"]]:
-        names = list(FIGURES.get(bench, {}))
         lines += [f"## {bench}", "", "| figure | budget | " + " | ".join(corners) + " |",
                   "|---|---|" + "---|" * len(corners)]
-        if not names:
-            lines.append("| (no figures) | | " + " | ".join("failed" for _ in corners) + " |")
-        for name in names:
-            bounds = FIGURES[bench][name]
+        for name, bounds in FIGURES[bench].items():
             budget = "" if bounds is None else (f"at least {bounds[0]:g}" if bounds[1] is None else
                                                 f"at most {bounds[1]:g}" if bounds[0] is None else
                                                 f"{bounds[0]:g} to {bounds[1]:g}")
