@@ -8,13 +8,15 @@ COSIM_SHIM := $(COSIM_DIR)/src/verilator_shim.cpp
 RTL_DIR := build/rtl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ARRAY_GDS := build/layout/flash_preamp_array.gds
+ARRAY_NETLIST := build/extracted/flash_preamp_array_reduced.spice
 
-.PHONY: all convert cosim crossings test test-unit signoff test-rtl test-python test-cosim clean
+.PHONY: all convert cosim crossings layout layout-plot test test-unit signoff test-rtl test-python test-cosim clean
 
 # Main job: the whole converter at the typical corner
 all: convert
 
-convert: $(COSIM_LIBS) benches/convert.sp
+convert: $(COSIM_LIBS) benches/convert.sp $(ARRAY_NETLIST)
 	signoff sim signoff/flash_adc.toml convert --corner tt --out build/sim/convert
 
 benches/convert.sp: benches/convert_stimulus.py
@@ -25,10 +27,26 @@ test: test-unit signoff
 test-unit: test-rtl test-python test-cosim
 
 # Sign-off of every configuration, then the list of what is still open
-signoff: $(COSIM_LIBS) benches/convert.sp
+signoff: $(COSIM_LIBS) benches/convert.sp $(ARRAY_GDS) $(ARRAY_NETLIST)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# Drawn preamplifier array; Magic draws each device, the script places and wires them
+layout: $(ARRAY_GDS) $(ARRAY_NETLIST)
+
+$(ARRAY_GDS): layout/flash_preamp_array.py
+	python3 layout/flash_preamp_array.py --out $@
+
+# The converter's benches simulate Magic's extraction of the array with small couplings moved to ground
+# and each device's fingers written as one instance with m, which runs near the schematic's speed.
+$(ARRAY_NETLIST): $(ARRAY_GDS) python/reduce_parasitics.py signoff/flash_preamp_array.toml
+	signoff extract signoff/flash_preamp_array.toml flash_preamp_array
+	python3 python/reduce_parasitics.py build/extracted/flash_preamp_array.spice $@ --group-fingers
+
+# Picture of the drawn array for the docs (KLayout's Python module)
+layout-plot: $(ARRAY_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(ARRAY_GDS) doc/flash_preamp_array.png
 
 # Block benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: $(COSIM_LIBS)

@@ -38,6 +38,35 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def tail_probes(netlist):
+    """Node and vdsat probes of the 86 tail devices, in the schematic or in the drawn array's netlist.
+
+    The extracted array is flat: slot k's tail node is xp{k}_taila, and its tail is whichever instance
+    has vbn on its gate and that node on a channel terminal."""
+    text = Path(netlist).read_text()
+    if "flash_preamp_unit" in text:
+        nodes = [f"v(xarr.xp{k}.tail{side})" for k in SLOTS for side in "ab"]
+        devices = [f"xarr.xp{k}.xt{side}" for k in SLOTS for side in "ab"]
+    else:
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "Xx" and words[5] == "sky130_fd_pr__nfet_01v8" and words[2] == "vbn":
+                for node in (words[1], words[3]):
+                    if node.startswith("xp") and "_tail" in node:
+                        found[node] = f"xarr.{words[0].lower()}"
+        nodes, devices = [], []
+        for k in SLOTS:
+            for side in "ab":
+                node = f"xp{k}_tail{side}"
+                if node not in found:
+                    raise SystemExit(f"linearity: no tail device on {node} in {netlist}")
+                nodes.append(f"v(xarr.{node})")
+                devices.append(found[node])
+    saturation = [f"@m.{device}.msky130_fd_pr__nfet_01v8[vdsat]" for device in devices]
+    return " ".join(nodes), " ".join(saturation)
+
+
 # A slow transient ramp stands in for a DC sweep: under the start-up file's ngbehavior=hsa, ngspice
 # runs the whole operating-point search at every DC point, which costs about a second a point. The
 # ramp's lag (0.1 mV for a 1 ns output time constant) is common to every transition, so it cancels
@@ -48,8 +77,7 @@ def environment():
 def sweep_deck(env):
     stop = RAMP_START_NS + SWEEP_NS
     probes = " ".join(f"v(op{j}) v(on{j})" for j in OUTPUTS)
-    tails = " ".join(f"v(xarr.xp{k}.tail{side})" for k in SLOTS for side in "ab")
-    saturation = " ".join(f"@m.xarr.xp{k}.xt{side}.msky130_fd_pr__nfet_01v8[vdsat]" for k in SLOTS for side in "ab")
+    tails, saturation = tail_probes(env["SIGNOFF_NETLIST"])
     lines = ["linearity sweep, both ranges", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
              "vdda vdda 0 {vdd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7", "vrange range 0 0",
              "ibias vdda ibias 20u", "vcm vcm 0 0.9", "vspan span 0 0",

@@ -73,6 +73,9 @@ set num_threads=1
 * Newton iteration and ends in gmin stepping, so we skip the direct attempt.
 option noopiter
 
+* KLU gives the same figures as the default solver here in about half the CPU time.
+option klu
+
 * crossings
 * A slow triangle stands in for a DC search, which costs a full operating point a step. The output
 * lags the ramp by about 0.02 LSB, so each crossing is the mean of the rising and falling ones.

@@ -75,6 +75,9 @@ xron3 clk vdda vddd ron_stage level_p=0.85 level_n=0.95
 
 .control
 set num_threads=1
+
+* KLU gives the same figures as the default solver here in about half the CPU time.
+option klu
 save v(half) v(clk) v(trk) v(trkb) v(err) v(holdp) v(holdn) v(inp) v(inn)
 + v(xron1.holdp) v(xron1.holdn) v(xron2.holdp) v(xron2.holdn) v(xron3.holdp) v(xron3.holdn)
 + v(xron1.inp) v(xron1.inn) v(xron2.inp) v(xron2.inn) v(xron3.inp) v(xron3.inn)

@@ -40,7 +40,9 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        to 0.1 LSB (row ``th_settling``), with R_on and pedestal rows; ``convert`` steps full
        scale at every corner. The array's outputs settling through the input Cgd left 5.8 mV
        at ss_hot until the hold gates were neutralized (``doc/failures/th-array-settling.md``).
-       The model's tracking time constant is open until the model is built.
+       Open: with the drawn array extracted the residual is 3.2 to 5.5 mV
+       (``th_settling`` in pending, ``doc/failures/array-hold-line-coupling.md``). The model's
+       tracking time constant is open until the model is built.
    * - DR4
      - Gain budgeted as gm R0 ignores r_out; the centre gain at ss_hot falls from 9.2 to 7.6.
      - high
@@ -149,9 +151,13 @@ more cases came from an outside reading of the plan. The rows below follow the s
      - A 50 to 100 um route from preamplifier to comparator adds 5 to 10 fF, which the 162 MHz
        of the first cut cannot carry.
      - medium
-     - Comparators at the array's pitch; bandwidth margin on the schematic.
-     - ``preamp`` on the schematic now; on the extracted array once it is drawn
-       (``drawn_array`` in pending).
+     - Comparators at the array's pitch; bandwidth margin on the schematic. The drawn array puts
+       each output on one straight column to the top edge at the 30 um slice pitch.
+     - ``preamp`` and every other bench of ``flash_adc`` simulate the extracted array, and
+       ``signoff/flash_preamp_array.toml`` holds its bandwidth alone. Open: the drawing adds about
+       26 fF to each output, 12 fF of it inside the generated devices, and the bandwidth at ss_hot
+       is 114 MHz against 150 (``preamp_bandwidth`` and ``array_bandwidth`` in pending,
+       ``doc/failures/array-output-wiring.md``).
    * - DR17
      - At 1.71 V, 125 C with low resistors the lowest gain was 6.93 (ss) to 7.57 (ff).
      - medium

@@ -82,7 +82,6 @@ xi3p sel_b range_d vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 xi3n sel_b range_d vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi4p sel sel_b vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xi4n sel sel_b vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-cw_sel sel vssa 100f
 
 * preamplifiers, slot k is j = k - 5; slots 0 to 5 and 37 to 42 are dummies
 xp0 holdp rp0 holdn rn0 dp0 dn0 vbn vbp vdda vssa flash_preamp_unit
@@ -220,93 +219,5 @@ xln41 dn41 dn42 sel vdda vssa flash_preamp_link
 * a mirror-image neighbour with the opposite output.
 xlt0 dp0 dn0 sel vdda vssa flash_preamp_link
 xlt1 dp42 dn42 sel vdda vssa flash_preamp_link
-
-* wire estimates, link and comparator runs
-cw_dp0 dp0 vssa 4f
-cw_dn0 dn0 vssa 4f
-cw_dp1 dp1 vssa 4f
-cw_dn1 dn1 vssa 4f
-cw_dp2 dp2 vssa 4f
-cw_dn2 dn2 vssa 4f
-cw_dp3 dp3 vssa 4f
-cw_dn3 dn3 vssa 4f
-cw_dp4 dp4 vssa 4f
-cw_dn4 dn4 vssa 4f
-cw_dp5 dp5 vssa 4f
-cw_dn5 dn5 vssa 4f
-cw_op1 op1 vssa 4f
-cw_on1 on1 vssa 4f
-cw_op2 op2 vssa 4f
-cw_on2 on2 vssa 4f
-cw_op3 op3 vssa 4f
-cw_on3 on3 vssa 4f
-cw_op4 op4 vssa 4f
-cw_on4 on4 vssa 4f
-cw_op5 op5 vssa 4f
-cw_on5 on5 vssa 4f
-cw_op6 op6 vssa 4f
-cw_on6 on6 vssa 4f
-cw_op7 op7 vssa 4f
-cw_on7 on7 vssa 4f
-cw_op8 op8 vssa 4f
-cw_on8 on8 vssa 4f
-cw_op9 op9 vssa 4f
-cw_on9 on9 vssa 4f
-cw_op10 op10 vssa 4f
-cw_on10 on10 vssa 4f
-cw_op11 op11 vssa 4f
-cw_on11 on11 vssa 4f
-cw_op12 op12 vssa 4f
-cw_on12 on12 vssa 4f
-cw_op13 op13 vssa 4f
-cw_on13 on13 vssa 4f
-cw_op14 op14 vssa 4f
-cw_on14 on14 vssa 4f
-cw_op15 op15 vssa 4f
-cw_on15 on15 vssa 4f
-cw_op16 op16 vssa 4f
-cw_on16 on16 vssa 4f
-cw_op17 op17 vssa 4f
-cw_on17 on17 vssa 4f
-cw_op18 op18 vssa 4f
-cw_on18 on18 vssa 4f
-cw_op19 op19 vssa 4f
-cw_on19 on19 vssa 4f
-cw_op20 op20 vssa 4f
-cw_on20 on20 vssa 4f
-cw_op21 op21 vssa 4f
-cw_on21 on21 vssa 4f
-cw_op22 op22 vssa 4f
-cw_on22 on22 vssa 4f
-cw_op23 op23 vssa 4f
-cw_on23 on23 vssa 4f
-cw_op24 op24 vssa 4f
-cw_on24 on24 vssa 4f
-cw_op25 op25 vssa 4f
-cw_on25 on25 vssa 4f
-cw_op26 op26 vssa 4f
-cw_on26 on26 vssa 4f
-cw_op27 op27 vssa 4f
-cw_on27 on27 vssa 4f
-cw_op28 op28 vssa 4f
-cw_on28 on28 vssa 4f
-cw_op29 op29 vssa 4f
-cw_on29 on29 vssa 4f
-cw_op30 op30 vssa 4f
-cw_on30 on30 vssa 4f
-cw_op31 op31 vssa 4f
-cw_on31 on31 vssa 4f
-cw_dp37 dp37 vssa 4f
-cw_dn37 dn37 vssa 4f
-cw_dp38 dp38 vssa 4f
-cw_dn38 dn38 vssa 4f
-cw_dp39 dp39 vssa 4f
-cw_dn39 dn39 vssa 4f
-cw_dp40 dp40 vssa 4f
-cw_dn40 dn40 vssa 4f
-cw_dp41 dp41 vssa 4f
-cw_dn41 dn41 vssa 4f
-cw_dp42 dp42 vssa 4f
-cw_dn42 dn42 vssa 4f
 
 .ends flash_preamp_array

@@ -56,10 +56,12 @@ still settling after it, which pulls the held sample a little. The first sample 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from one
-`signoff run signoff/flash_adc.toml` of this tree on 2026-12-21 (the worst of the ten mismatch samples
-where a row has them). The first eight rows are the specification's, the rest are the project's own
-rows on the block benches, each guarding a finding of the design review.
+Every figure below comes from one `signoff run signoff/flash_adc.toml` of this tree on 2026-12-21,
+with the preamplifier array extracted from its drawn layout and every other block from its schematic
+netlist (the worst of the ten mismatch samples where a row has them). The first ten rows are the
+specification's, the rest are the project's own rows on the block benches, each guarding a finding of
+the design review. Two rows are not met on the extracted array, the bandwidth and the T/H settling.
+On the schematic array they were 169.3 MHz and 0.73 to 2.08 mV.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -68,41 +70,72 @@ rows on the block benches, each guarding a finding of the design review.
 | power | at most 18 | mW | 16.99 |  |  |  |
 | missing_codes_narrow | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
 | missing_codes_wide | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
-| dnl | at most 0.75 | LSB | 0.3608 (worst of 10) | 0.3888 (worst of 10) | 0.3686 (worst of 10) | 0.3764 (worst of 10) |
-| inl | at most 1 | LSB | 0.4363 (worst of 10) | 0.4583 (worst of 10) | 0.4543 (worst of 10) | 0.4515 (worst of 10) |
-| dnl_stretch | at most 0.5 | LSB | 0.3608 (worst of 10) | 0.3888 (worst of 10) | 0.3686 (worst of 10) | 0.3764 (worst of 10) |
-| preamp_gain | at least 8 | V/V |  | 8.937 |  |  |
-| preamp_bandwidth | at least 150 | MHz |  | 169.3 |  |  |
+| dnl | at most 0.75 | LSB | 0.3901 (worst of 10) | 0.4255 (worst of 10) | 0.3937 (worst of 10) | 0.3848 (worst of 10) |
+| inl | at most 1 | LSB | 0.5504 (worst of 10) | 0.581 (worst of 10) | 0.5588 (worst of 10) | 0.5579 (worst of 10) |
+| dnl_stretch | at most 0.5 | LSB | 0.3901 (worst of 10) | 0.4255 (worst of 10) | 0.3937 (worst of 10) | 0.3848 (worst of 10) |
+| preamp_gain | at least 8 | V/V |  | 8.853 |  |  |
+| preamp_bandwidth | at least 150 | MHz |  | 113.7 (not met) |  |  |
 | comparator_regeneration | at most 1.5 | ns | 1.037 | 1.238 | 1.481 | 0.8324 |
 | comparator_kickback | at most 20 | mV | 3.915 | 5.705 | 7.508 | 2.574 |
 | comparator_dr11 | at most 0 | decisions | 0 | 0 | 0 | 0 |
 | comparator_cm | at most 0 | decisions | 0 | 0 | 0 | 0 |
-| th_settling | at most 2.5 | mV | 0.7252 | 2.082 | 1.425 | 0.859 |
-| th_pedestal | at most 3 | mV | 0.4073 | 1.85 | 1.758 | 1.898 |
-| th_pedestal_spread | at most 1.25 | mV | 0.6363 | 1.103 | 0.8482 | 0.6906 |
-| th_on_resistance | at most 150 | ohm | 88.25 | 117.6 | 124.3 | 61.85 |
+| th_settling | at most 2.5 | mV | 3.233 (not met) | 5.509 (not met) | 4.575 (not met) | 3.191 (not met) |
+| th_pedestal | at most 3 | mV | 0.3544 | 1.696 | 1.636 | 1.745 |
+| th_pedestal_spread | at most 1.25 | mV | 0.5834 | 1.022 | 0.7996 | 0.6266 |
+| th_on_resistance | at most 150 | ohm | 88.2 | 117.5 | 124 | 61.85 |
 | th_track_delay | at least 0.5, at most 1 | ns | 0.7339 | 0.9551 | 0.9126 | 0.5753 |
-| th_phase_edge | at most 100 | ps | 62.25 | 78.67 | 73.3 | 57.52 |
-| th_phase_skew | at most 20 | ps | 5.008 | 6.797 | 13.1 | 4.119 |
-| ladder_recovery | at most 0.1 | LSB | 0.006615 | 0.01176 | 0.0128 | 0.002111 |
-| ladder_range_hold | at most 0.25 | LSB | 0.02526 | 0.2103 | 0.1764 | 0.02112 |
-| ladder_range_edge | at most 0.5 | ns | 0.2127 | 0.2533 | 0.2435 | 0.1783 |
-| ladder_break_before_make | at least 0 | ns | 0.1124 | 0.1428 | 0.1477 | 0.08393 |
+| th_phase_edge | at most 100 | ps | 62.22 | 78.63 | 73.27 | 57.49 |
+| th_phase_skew | at most 20 | ps | 5.017 | 6.767 | 13.15 | 4.103 |
+| ladder_recovery | at most 0.1 | LSB | 0.007879 | 0.02796 | 0.02155 | 0.003015 |
+| ladder_range_hold | at most 0.25 | LSB | 0.02905 | 0.2413 | 0.223 | 0.02958 |
+| ladder_range_edge | at most 0.5 | ns | 0.213 | 0.2536 | 0.2437 | 0.178 |
+| ladder_break_before_make | at least 0 | ns | 0.1123 | 0.1424 | 0.1475 | 0.08441 |
+
+The drawn array alone (`signoff run signoff/flash_preamp_array.toml`, same day) passes DRC and LVS
+and reaches 131.1 MHz at tt, 112.9 MHz at ss_hot and 156.1 MHz at ff_cold against its row of 150 MHz,
+also not met. `doc/failures/array-output-wiring.md` and `doc/failures/array-hold-line-coupling.md` say
+where the capacitance comes from and what closing the two rows needs.
 
 The preamplifier's gain at ss, 1.71 V, 125 C with low resistors is held to 8 by the row
-`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`; the same run gave 6.82, which is not met.
-`make crossings` runs each block bench at the crossings of the supply, temperature and process ranges
-and writes `doc/crossings.md`. Power at ff_cold is 18.03 mW, outside the specification's typical
+`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`; its run on the extracted array gave 6.74,
+which is not met. `make crossings` runs each block bench at the crossings of the supply, temperature
+and process ranges and writes `doc/crossings.md`; that table is from the schematic array and was not
+run again on the drawn one. Power at ff_cold is 18.11 mW, outside the specification's typical
 conditions.
 
 The rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending`. The design review of the plan and what covers each finding is in
 `doc/design_review.rst`, and each failure met during the design has a short note in `doc/failures/`.
 
+## Drawn array
+
+flash_preamp_array is drawn by `layout/flash_preamp_array.py` with gdstk. Magic's own sky130
+generators draw each device size once, and the script places those cells and wires them with
+straight metal. The 43 slices sit in one row at a 30 um pitch, with the range buffer at the left end,
+and the whole block is 1,419 x 71 um. From the bottom, a slice holds the two tails, the input quad
+(each pair's two halves ABBA on a common centroid, a dummy at each end), the reference and hold lines,
+the four neutralization caps, R0 and both averaging links lying along the row, and the bleeders and
+link switches under the vdda plane. The references enter at the bottom edge and the outputs leave at
+the top edge, on in the column 9 um and op 21.5 um from the slice's left edge, so a comparator row
+above at the same pitch takes each output straight up. The six dummy slices a side carry the
+cross-connected terminations, and every resistor row ends in a dummy resistor on vdda.
+
+![two slices of the drawn array](doc/flash_preamp_array.png)
+
+`make layout` writes the GDS under `build/layout/`, and the netlist that every bench of
+`signoff/flash_adc.toml` and `signoff/flash_adc_crossing.toml` simulates in place of the array's
+schematic: Magic's capacitance extraction, with couplings under 1 fF (0.1 fF at the outputs, hold
+nodes and link midpoints) moved to ground and each device's fingers written as one instance with `m`
+(`python/reduce_parasitics.py`, `doc/failures/extracted-array-runtime.md`). `make layout-plot` redraws
+the picture. `signoff/flash_preamp_array.toml` checks the layout on its own: DRC with KLayout and
+Magic, LVS with netgen, the extraction, and the bandwidth of the array alone at three corners. Its
+planted fault, a via row that puts pair A's outer devices on the wrong output, is caught by LVS.
+
 ## Using it
 
-`make` builds the d_cosim libraries of the encoder and the range logic and runs the whole converter at
-the typical corner (the `convert` bench), printing the number of wrong codes and the power.
+`make` builds the d_cosim libraries of the encoder and the range logic, draws and extracts the array,
+and runs the whole converter at the typical corner (the `convert` bench), printing the number of wrong
+codes and the power.
 
 `make test` runs the Icarus testbenches of the encoder and the range logic, the Python measurement
 tests and the d_cosim smoke tests, then `signoff run` on each configuration in `signoff/`, and prints
@@ -113,9 +146,10 @@ tests and the d_cosim smoke tests, then `signoff run` on each configuration in `
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Python 3 with
-NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. `signoff run` judges the benches against the locked limits in
+The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic (its
+sky130 device generators), Python 3 with NumPy and gdstk, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on the machine. The layout picture needs KLayout's Python
+module (`$PYTHON_EXE`). `signoff run` judges the benches against the locked limits in
 `signoff/flash_adc.limits.toml` and ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this
 design today.
@@ -129,19 +163,21 @@ library is relinked to export only its entry point, and the second d_cosim insta
 
 ## CPU time
 
-Each bench alone at tt, `signoff sim signoff/flash_adc.toml BENCH --corner tt` on this tree on
-2026-12-21 (user CPU seconds of the bench's ngspice runs, schematic):
+Each bench's decks at tt, rerun alone under ngspice from the folders of the `signoff run` of
+2026-12-21 (user CPU seconds; the preamplifier array extracted, the other blocks schematic):
 
 | bench | runs in `signoff run` | CPU at tt |
 |---|---|---|
-| convert | 4 corners | 859 s |
-| linearity | 4 corners x 10 samples | 46 s a sample |
-| preamp | ss_hot (71 s there), and again under its fault | 74 s |
-| comparator | 4 corners | 11 s |
-| th | 4 corners | 86 s |
-| ladder | 4 corners | 72 s |
-| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 100 s there, from `signoff run` |
+| convert | 4 corners | about 1,500 s (859 s with the schematic array) |
+| linearity | 4 corners x 10 samples | 60 s a sample (42 s of it the comparator deck) |
+| preamp | ss_hot, and again under its fault | 58 s at ss_hot |
+| comparator | 4 corners | 14 s |
+| th | 4 corners | 76 s |
+| ladder | 4 corners | 83 s |
+| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 55 s there |
+| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 45 s |
 
-The whole `signoff run signoff/flash_adc.toml` took 7,610 CPU-seconds (127 CPU-minutes) and 25 minutes
-on 8 cores, while `make crossings` ran beside it on three.
-CI (`.ci/run` on a clean clone of this tree's code, 2026-12-21) took 1,240 s, about 21 minutes, on 8 cores.
+`signoff` also runs Magic's extraction once in each configuration that simulates the array, about
+80 s, and the analog configuration's DRC, LVS and extraction took about 4 CPU-minutes. The whole
+`signoff run signoff/flash_adc.toml` took 128 CPU-minutes and 27 minutes on 8 cores,
+`signoff/flash_preamp_array.toml` 10 CPU-minutes with its fault and `signoff/flash_adc_crossing.toml` 3.

@@ -1,0 +1,38 @@
+# Drawn array: output bandwidth 114 MHz against 150 MHz at ss_hot
+
+The schematic gives 169 to 180 MHz at ss_hot with a 4 fF wire estimate on each output. With the array drawn
+and extracted (Magic, capacitance only), the preamp bench at ss_hot gave:
+
+| drawing | wiring on op16 | op16 to on16 | gain_min | bandwidth_min_mhz |
+|---|---|---|---|---|
+| first: 25 um pitch, resistors standing in one row above the bleeders, op and on 3 um apart | 33.6 fF | 6.6 fF | 8.85 | 98.4 |
+| second: 30 um pitch, resistors lying along the row, op and on 12.5 um apart | 25.9 fF | 0.66 fF | 8.85 | 113.8 |
+
+The figures are from `signoff sim signoff/flash_adc.toml preamp --corner ss_hot` on the extracted netlist; the
+wiring is the sum of every capacitor on the net in Magic's netlist of the drawn array.
+
+In the first drawing each output ran 60 um from the quad to the top edge, and the links needed a 16 um track
+at the bottom of the resistor row and a 20 um track at its top to reach the next slice. The two tracks of op
+and on ran 0.4 to 0.6 um apart, which gave most of the 6.6 fF between them, and that capacitance counts
+twice for a differential output. In the second drawing R0 and both links lie along the row, each link spans
+one pitch from one output column to the next with 2 to 2.7 um stubs, and the outputs are 35 um shorter.
+
+About 12 fF of the 25.9 fF is inside the devices as the kit's generator draws them, and it is in any drawing of
+these sizes. Each 8 um input half has 0.74 fF between its source and drain strips, 0.28 fF from drain to gate
+and 0.85 fF to the substrate (Magic on the generated cell alone), and an output carries four halves and one
+bleeder of 30 um.
+
+Two tries that were undone:
+
+- Bleeders of six 5 um fingers made the pfet row 10 um lower, but at the same vbp they carry 14 % more current
+  than two 15 um fingers (scratch op at ss_hot), which moved the output common mode up 0.1 V and took the
+  gain to 6.8. The bias mirror in flash_bias is drawn for 15 um fingers, so the bleeders keep them.
+- A shorted dummy resistor left floating made ngspice's operating point singular, and the transient fallback
+  it then took gave wrong gains from output to output. Every dummy resistor is now tied to vdda.
+
+The gain-bandwidth product on the extracted array is 8.85 x 114 MHz = 1.0 GHz, and the rows need 8 x 150 MHz =
+1.2 GHz at least. The power row leaves 1.0 mW at tt, about 7 % more preamplifier current, which is not enough.
+Closing it needs the array's current or output capacitance changed at the level of the design: fewer
+dummy slices to pay for more current, shorter input devices, or smaller neutralization caps traded against
+the T/H settling. Until then `preamp_bandwidth` and the array's own `array_bandwidth` stay in signoff/pending
+with their extracted figures.
