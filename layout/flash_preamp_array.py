@@ -196,8 +196,8 @@ Y_DRAIN_P = 22.7
 Y_DRAIN_N = 25.3
 Y_GATE_LOW = 28.9
 Y_GATE_HIGH = 29.9
-# holdn runs 2.8 um below holdp: side by side at 0.5 um the two lines coupled 134 fF along the row,
-# which the T/H sees as a differential load and which left 3.4 mV of a full-scale step at tt.
+# holdn runs 2.8 um below holdp. Side by side at 0.5 um the two lines coupled 134 fF along the row,
+# a differential load on the T/H; 2.8 um apart they couple 54 fF.
 Y_HOLDN = 26.6
 Y_HOLDP = Y_GATE_HIGH
 Y_CAP = 32.6

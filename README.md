@@ -168,7 +168,7 @@ Each bench's decks at tt, rerun alone under ngspice from the folders of the `sig
 
 | bench | runs in `signoff run` | CPU at tt |
 |---|---|---|
-| convert | 4 corners | about 1,500 s (859 s with the schematic array) |
+| convert | 4 corners | 978 s (859 s with the schematic array) |
 | linearity | 4 corners x 10 samples | 60 s a sample (42 s of it the comparator deck) |
 | preamp | ss_hot, and again under its fault | 58 s at ss_hot |
 | comparator | 4 corners | 14 s |
@@ -181,3 +181,5 @@ Each bench's decks at tt, rerun alone under ngspice from the folders of the `sig
 80 s, and the analog configuration's DRC, LVS and extraction took about 4 CPU-minutes. The whole
 `signoff run signoff/flash_adc.toml` took 128 CPU-minutes and 27 minutes on 8 cores,
 `signoff/flash_preamp_array.toml` 10 CPU-minutes with its fault and `signoff/flash_adc_crossing.toml` 3.
+CI (`.ci/run` on a clean clone of commit b5ecc7b, 2026-12-21) took 1,932 s, about 32 minutes, and 130
+CPU-minutes on 8 cores.
