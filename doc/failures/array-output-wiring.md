@@ -30,6 +30,16 @@ Two tries that were undone:
 - A shorted dummy resistor left floating made ngspice's operating point singular, and the transient fallback
   it then took gave wrong gains from output to output. Every dummy resistor is now tied to vdda.
 
+Three edits of the reduced extracted netlist, run through the preamp deck of the signoff run at ss_hot with
+ngspice alone (scratch runs, not drawn), show how far single changes go:
+
+| edit of the extracted array | gain_min | bandwidth_min_mhz | output CM |
+|---|---|---|---|
+| none | 8.85 | 113.7 | 1.31 to 1.34 V |
+| hold-side neutralization caps removed | 8.85 | 120.6 | 1.31 to 1.34 V |
+| R0 15 % lower | 7.76 | 126.7 | 1.36 to 1.38 V |
+| tails 7 % wider, R0 10 % lower | 9.34 | 115.8 | 1.22 to 1.25 V |
+
 The gain-bandwidth product on the extracted array is 8.85 x 114 MHz = 1.0 GHz, and the rows need 8 x 150 MHz =
 1.2 GHz at least. The power row leaves 1.0 mW at tt, about 7 % more preamplifier current, which is not enough.
 Closing it needs the array's current or output capacitance changed at the level of the design: fewer
