@@ -194,6 +194,10 @@ xadc vinp vinn vrefp vrefn ibias clk range rst_n code4 code3 code2 code1 code0 c
 
 .control
 set num_threads=1
+
+* With the extracted array KLU takes 592 CPU-s at tt against 978 s for the default solver, with the
+* same codes and power.
+option klu
 save code4 code3 code2 code1 code0 code_range i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbiassup)
 tran 0.1n {stop:g}n 0 1n
 meas tran idda avg i(vdda) from=20n to={stop:g}n

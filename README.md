@@ -168,7 +168,7 @@ Each bench's decks at tt, rerun alone under ngspice from the folders of the `sig
 
 | bench | runs in `signoff run` | CPU at tt |
 |---|---|---|
-| convert | 4 corners | 978 s (859 s with the schematic array) |
+| convert | 4 corners | 592 s with KLU (978 s with the default solver, 859 s with the schematic array) |
 | linearity | 4 corners x 10 samples | 60 s a sample (42 s of it the comparator deck) |
 | preamp | ss_hot, and again under its fault | 58 s at ss_hot |
 | comparator | 4 corners | 14 s |
