@@ -117,7 +117,7 @@ and the whole block is 1,419 x 71 um. From the bottom, a slice holds the two tai
 the four neutralization caps, R0 and both averaging links lying along the row, and the bleeders and
 link switches under the vdda plane. The references enter at the bottom edge and the outputs leave at
 the top edge, on in the column 9 um and op 21.5 um from the slice's left edge, so a comparator row
-above at the same pitch takes each output straight up. The six dummy slices a side carry the
+above at the same pitch takes each output straight up. The outermost dummy slices carry the
 cross-connected terminations, and every resistor row ends in a dummy resistor on vdda.
 
 ![two slices of the drawn array](doc/flash_preamp_array.png)
@@ -179,7 +179,7 @@ Each bench's decks at tt, rerun alone under ngspice from the folders of the `sig
 
 `signoff` also runs Magic's extraction once in each configuration that simulates the array, about
 80 s, and the analog configuration's DRC, LVS and extraction took about 4 CPU-minutes. The whole
-`signoff run signoff/flash_adc.toml` took 128 CPU-minutes and 27 minutes on 8 cores,
+`signoff run signoff/flash_adc.toml` took 128 CPU-minutes and 27 minutes on 8 cores before convert ran with KLU,
 `signoff/flash_preamp_array.toml` 10 CPU-minutes with its fault and `signoff/flash_adc_crossing.toml` 3.
-CI (`.ci/run` on a clean clone of commit b5ecc7b, 2026-12-21) took 1,932 s, about 32 minutes, and 130
+CI (`.ci/run` on a clean clone of commit eb32374, 2026-12-21) took 1,710 s, about 29 minutes, and 115
 CPU-minutes on 8 cores.
