@@ -266,6 +266,37 @@ class Array:
         ring = self.devices[name].ring[0]
         return (ring[0][1] + ring[1][1]) / 2
 
+    def gate_of(self, name):
+        """y of the device's gate contacts, from its centre."""
+        (_, low), (_, high) = self.devices[name].gates[0]
+        return (low + high) / 2
+
+    @property
+    def rail_tail(self):
+        return snap(Y_TAIL) + self.rail_of("tail")
+
+    @property
+    def rail_input(self):
+        return snap(Y_INPUT) + self.rail_of("input")
+
+    @property
+    def y_sel(self):
+        return snap(Y_PFET_RAIL - self.rail_of("switch")) + self.gate_of("switch")
+
+    @property
+    def y_vbp(self):
+        return snap(Y_PFET_RAIL - self.rail_of("bleeder")) + self.gate_of("bleeder")
+
+    def to_rail(self, placed, index):
+        """Extend a source strip down onto the device's guard-ring rail."""
+        x_a, y_a, x_b, _ = placed.strip(index)
+        self.draw.rect(M1, x_a, placed.ring()[3], x_b, y_a)
+
+    def stub(self, terminal, x_column, y):
+        """A resistor terminal along its row to an output column, and up to that column's metal 3."""
+        self.draw.rect(M1, min(terminal[0], x_column - 0.16), y - 0.15, max(terminal[2], x_column + 0.16), y + 0.15)
+        self.draw.stack(x_column, y, 1, 3)
+
     # one preamplifier and the links to its right-hand neighbour
 
     def slice(self, x0, slot):
@@ -313,10 +344,8 @@ class Array:
         d = self.draw
         for x_tail, x_link, gate_index in ((X_TAIL_A, X_LINK_A, 3), (X_TAIL_B, X_LINK_B, 4)):
             tail = self.place("tail", x0 + x_tail, Y_TAIL)
-            self.rail_tail = centre(tail.ring())[1]
             for index in range(0, 9, 2):
-                x_a, y_a, x_b, _ = tail.strip(index)
-                d.rect(M1, x_a, tail.ring()[3], x_b, y_a)
+                self.to_rail(tail, index)
             drains = [centre(tail.strip(index))[0] for index in range(1, 9, 2)]
             y_drain = Y_TAIL + 3.0
             for x in drains:
@@ -343,12 +372,11 @@ class Array:
 
         for index, role in enumerate(QUAD):
             device = self.place("input", x0 + QUAD_X0 + index * QUAD_PITCH, Y_INPUT)
-            self.rail_input = centre(device.ring())[1]
             source, drain, gate = device.strip(0), device.strip(1), device.gate(0)
             if role == "dummy":
                 # gate, source and drain all on the ring
-                d.rect(M1, source[0], device.ring()[3], source[2], source[1])
-                d.rect(M1, drain[0], device.ring()[3], drain[2], drain[1])
+                self.to_rail(device, 0)
+                self.to_rail(device, 1)
                 d.rect(M1, source[0], source[3] - 0.3, drain[2], gate[3])
                 continue
             x_source, x_drain, x_gate = centre(source)[0], centre(drain)[0], centre(gate)[0]
@@ -409,20 +437,16 @@ class Array:
 
         # ry, centred between the columns, with a stub at each end
         ry = self.place("r_long", (x_left + x_right) / 2, y_long, turn=True)
-        for terminal, x_column in ((ry.strip(1), x_left), (ry.strip(0), x_right)):
-            d.rect(M1, min(terminal[0], x_column - 0.16), y_long - 0.15,
-                   max(terminal[2], x_column + 0.16), y_long + 0.15)
-            d.stack(x_column, y_long, 1, 3)
+        self.stub(ry.strip(1), x_left, y_long)
+        self.stub(ry.strip(0), x_right, y_long)
 
         # rx halves at the ends of their row, the switch in the pfet row above
         (_, low), (_, high) = self.devices["r_short"].strips[0]
         offset = (low + high) / 2
         rxa = self.place("r_short", x_left + LINK_STUB - offset, y_short, turn=True)
         rxb = self.place("r_short", x_right - LINK_STUB + offset, y_short, turn=True)
-        for terminal, x_column in ((rxa.strip(1), x_left), (rxb.strip(0), x_right)):
-            d.rect(M1, min(terminal[0], x_column - 0.16), y_short - 0.15,
-                   max(terminal[2], x_column + 0.16), y_short + 0.15)
-            d.stack(x_column, y_short, 1, 3)
+        self.stub(rxa.strip(1), x_left, y_short)
+        self.stub(rxb.strip(0), x_right, y_short)
         switch = self.switch(x_switch)
         source, drain = switch.strip(0), switch.strip(1)
         y_source = centre(source)[1] - 1.2
@@ -444,7 +468,6 @@ class Array:
         x_stack = x - 0.8
         d.rect(M1, x_stack - 0.16, gate[1], gate[2], gate[3])
         d.stack(x_stack, centre(gate)[1], 1, 4)
-        self.y_sel = centre(gate)[1]
         return switch
 
     def pfets(self, x0):
@@ -453,8 +476,7 @@ class Array:
             bleeder = self.place("bleeder", x0 + x_device, Y_PFET_RAIL - self.rail_of("bleeder"))
             strips = len(bleeder.device.strips)
             for index in range(0, strips, 2):
-                x_a, y_a, x_b, _ = bleeder.strip(index)
-                d.rect(M1, x_a, bleeder.ring()[3], x_b, y_a)
+                self.to_rail(bleeder, index)
             drains = [centre(bleeder.strip(index))[0] for index in range(1, strips, 2)]
             y_drain = centre(bleeder.strip(1))[1]
             for x in drains:
@@ -465,7 +487,6 @@ class Array:
             d.rect(M1, gates[0][0], gates[0][1], gates[-1][2], gates[0][3])
             gate = gates[gate_index]
             d.stack(centre(gate)[0], centre(gate)[1], 1, 4)
-            self.y_vbp = centre(gate)[1]
 
     def dummy_resistor(self, x, y):
         """A resistor shorted along its body and tied to the vdda metal 4 above it."""
@@ -496,9 +517,8 @@ class Array:
                     placed = self.place(name, x + index * 2.6 + device.width / 2, rail - self.rail_of(name))
                     if name.startswith("buf_p"):
                         well.append(placed)
-                    source, drain = placed.strip(0), placed.strip(1)
-                    d.rect(M1, source[0], placed.ring()[3], source[2], source[1])
-                    x_drain, y_drain = centre(drain)
+                    self.to_rail(placed, 0)
+                    x_drain, y_drain = centre(placed.strip(1))
                     d.via(1, x_drain, y_drain)
                     outputs.append((x_drain, y_drain))
                     gates.append(placed.gate(0))
