@@ -40,9 +40,11 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        to 0.1 LSB (row ``th_settling``), with R_on and pedestal rows; ``convert`` steps full
        scale at every corner. The array's outputs settling through the input Cgd left 5.8 mV
        at ss_hot until the hold gates were neutralized (``doc/failures/th-array-settling.md``).
-       Open: with the drawn array extracted the residual is 3.2 to 5.5 mV
-       (``th_settling`` in pending, ``doc/failures/array-hold-line-coupling.md``). The model's
-       tracking time constant is open until the model is built.
+       On the drawn array that left 3.2 to 5.5 mV (``doc/failures/array-hold-line-coupling.md``).
+       The cascodes now keep the outputs off the hold gates, and a clamp on each output keeps
+       a full-scale step from driving the outputs into collapse; the residual is 0.31 to
+       0.64 mV at the four corners, extracted (``doc/failures/preamp-output-collapse.md``). The
+       model's tracking time constant is open until the model is built.
    * - DR4
      - Gain budgeted as gm R0 ignores r_out; the centre gain at ss_hot falls from 9.2 to 7.6.
      - high
@@ -154,10 +156,11 @@ more cases came from an outside reading of the plan. The rows below follow the s
      - Comparators at the array's pitch; bandwidth margin on the schematic. The drawn array puts
        each output on one straight column to the top edge at the 30 um slice pitch.
      - ``preamp`` and every other bench of ``flash_adc`` simulate the extracted array, and
-       ``signoff/flash_preamp_array.toml`` holds its bandwidth alone. Open: the drawing adds about
-       26 fF to each output, 12 fF of it inside the generated devices, and the bandwidth at ss_hot
-       is 114 MHz against 150 (``preamp_bandwidth`` and ``array_bandwidth`` in pending,
-       ``doc/failures/array-output-wiring.md``).
+       ``signoff/flash_preamp_array.toml`` holds its bandwidth alone. The first drawing added
+       about 26 fF to each output and gave 114 MHz at ss_hot; cascodes on the crossed drain nodes
+       took the input devices' drains, Cgd and neutralization caps off the outputs, and the
+       extracted array gives 154.5 MHz at ss_hot with its clamps
+       (``doc/failures/array-output-wiring.md``).
    * - DR17
      - At 1.71 V, 125 C with low resistors the lowest gain was 6.93 (ss) to 7.57 (ff).
      - medium

@@ -34,12 +34,14 @@ DUMMY_SLOTS = 6
 DEVICES = {
     "input": ("sky130_fd_pr__nfet_01v8_lvt", "w 8 l 0.5 nf 1 topc 1 botc 0 viagb 100"),
     "tail": ("sky130_fd_pr__nfet_01v8", "w 14.04 l 1 nf 8 topc 1 botc 0 viagb 100"),
-    "bleeder": ("sky130_fd_pr__pfet_01v8", "w 15 l 0.5 nf 2 topc 1 botc 0 viagb 100"),
+    "cascode": ("sky130_fd_pr__nfet_01v8_lvt", "w 4 l 0.35 nf 2 topc 1 botc 0 viagb 100"),
+    "clamp": ("sky130_fd_pr__nfet_01v8_lvt", "w 4 l 0.35 nf 1 topc 1 botc 0 viagb 100"),
+    "bleeder": ("sky130_fd_pr__pfet_01v8", "w 14.3 l 0.5 nf 2 topc 1 botc 0 viagb 100"),
     "switch": ("sky130_fd_pr__pfet_01v8", "w 4 l 0.15 nf 1 topc 1 botc 0 viagb 100"),
     "r_long": ("sky130_fd_pr__res_high_po_0p35", "l 22.67 guard 0"),
+    "r_load": ("sky130_fd_pr__res_high_po_0p35", "l 17.68 guard 0"),
     "r_short": ("sky130_fd_pr__res_high_po_0p35", "l 3.717 guard 0"),
-    "cap_ref": ("sky130_fd_pr__cap_mim_m3_1", "w 1.5 l 1.5 lmin 1 wmin 1"),
-    "cap_hold": ("sky130_fd_pr__cap_mim_m3_1", "w 1.35 l 1.35 lmin 1 wmin 1"),
+    "cap_vcas": ("sky130_fd_pr__cap_mim_m3_1", "w 22 l 22 lmin 1 wmin 1"),
     "buf_p1": ("sky130_fd_pr__pfet_01v8", "w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100"),
     "buf_n1": ("sky130_fd_pr__nfet_01v8", "w 0.5 l 0.15 nf 1 topc 1 botc 0 viagb 100"),
     "buf_p2": ("sky130_fd_pr__pfet_01v8", "w 3 l 0.15 nf 1 topc 1 botc 0 viagb 100"),
@@ -200,8 +202,12 @@ Y_GATE_HIGH = 29.9
 # a differential load on the T/H; 2.8 um apart they couple 54 fF.
 Y_HOLDN = 26.6
 Y_HOLDP = Y_GATE_HIGH
-Y_CAP = 32.6
-Y_CAP_ROUTE = 34.2
+# The cascodes stand at the ends of the input row, centred so that their strips reach both drain bars.
+Y_CASCODE = 24.3
+Y_CASCODE_DRAIN_N = 23.0
+Y_CASCODE_DRAIN_P = 25.75
+Y_VCAS = 32.6
+Y_TERMINATION = 34.2
 Y_R0N = 36.0
 Y_R0P = 38.2
 Y_RYN = 40.4
@@ -209,6 +215,12 @@ Y_RYP = 42.6
 Y_RXN = 44.8
 Y_RXP = 47.0
 Y_PFET_RAIL = 48.5
+# The clamps stand in the pfet row between its wells. Their tap rings reach the input row's vssa rail
+# by a metal 3 column each, their drains the vdda plane, and a second vcas line runs above them.
+Y_CLAMP = 52.0
+Y_CLAMP_SOURCE = 50.5
+Y_CLAMP_DRAIN = 53.2
+Y_VCAS_HIGH = 58.5
 TOP = 70.5
 
 # supply planes on metal 4 and 5, and the vdda band over the R0 rows
@@ -230,12 +242,16 @@ X_ON = 9.0
 X_OP = 21.5
 X_REFP = 11.14
 X_REFN = 18.86
-X_HOLD_N = 4.5
-X_HOLD_P = 25.5
 X_BLEED_N = 6.5
 X_BLEED_P = 16.8
 X_SWITCH_P = 11.05
 X_SWITCH_N = 24.55
+X_CASCODE_N = 2.9
+X_CASCODE_P = 27.0
+X_CLAMP_N = 2.5
+X_CLAMP_P = 20.3
+X_CLAMP_TAP_N = 4.8
+X_CLAMP_TAP_P = 22.6
 LINK_STUB = 2.0
 
 # input quad, each pair ABBA with a dummy at both ends
@@ -303,9 +319,10 @@ class Array:
         d = self.draw
         self.tails(x0)
         self.quad(x0)
-        self.caps(x0)
+        self.cascodes(x0)
         self.loads(x0)
         self.pfets(x0)
+        self.clamps(x0)
 
         # supply column: both nfet rails to the vssa plane, the pfet rail and R0 band to vdda
         x = x0 + X_SUPPLY
@@ -321,13 +338,13 @@ class Array:
         d.via(4, x0 + PITCH / 2, (Y_VSSA_LOW + Y_VSSA_HIGH) / 2)
         d.via(4, x0 + PITCH / 2, (Y_VDDA_LOW + Y_VDDA_HIGH) / 2)
 
-        # references from the ladder below, to the gates and the neutralization caps
-        d.vline(M3, x0 + X_REFP, 0, Y_CAP, 0.5)
-        d.vline(M3, x0 + X_REFN, 0, Y_CAP, 0.5)
+        # references from the ladder below to their gate tracks
+        d.vline(M3, x0 + X_REFP, 0, Y_GATE_LOW + 0.25, 0.5)
+        d.vline(M3, x0 + X_REFN, 0, Y_GATE_HIGH + 0.25, 0.5)
 
-        # outputs, straight up to the comparators
-        d.vline(M3, x0 + X_OP, Y_DRAIN_P, TOP, 0.5)
-        d.vline(M3, x0 + X_ON, Y_DRAIN_N, TOP, 0.5)
+        # outputs, from the cascodes' drains straight up to the comparators
+        d.vline(M3, x0 + X_OP, Y_CASCODE_DRAIN_P, TOP, 0.5)
+        d.vline(M3, x0 + X_ON, Y_CASCODE_DRAIN_N, TOP, 0.5)
 
         # links to the next slice, or the cross-connected termination at the right end
         if slot < SLOTS - 1:
@@ -336,9 +353,10 @@ class Array:
         else:
             x_far = x0 + X_ON + PITCH
             self.link(x0 + X_ON, x_far, Y_RYN, Y_RXN, x0 + X_SWITCH_N)
-            d.vline(M3, x_far, Y_CAP_ROUTE, Y_RXN, 0.5)
-            d.via(3, x_far, Y_CAP_ROUTE)
-            d.hline(M4, x0 + X_OP, x_far + 0.25, Y_CAP_ROUTE, 0.5)
+            d.vline(M3, x_far, Y_TERMINATION, Y_RXN, 0.5)
+            d.via(3, x_far, Y_TERMINATION)
+            d.via(3, x0 + X_OP, Y_TERMINATION)
+            d.hline(M4, x0 + X_OP, x_far + 0.25, Y_TERMINATION, 0.5)
 
     def tails(self, x0):
         d = self.draw
@@ -387,8 +405,11 @@ class Array:
             extend(role[0], Y_SOURCE, x_source)
             extend("drain", drains[role], x_drain)
             extend(role, tracks[role], x_gate)
-        extend("drain", Y_DRAIN_P, x0 + X_OP)
-        extend("drain", Y_DRAIN_N, x0 + X_ON)
+        # the drain bars reach the cascodes' sources at both ends of the row
+        for x_cascode, y in ((X_CASCODE_N, Y_DRAIN_N), (X_CASCODE_P, Y_DRAIN_P)):
+            for index in (0, 2):
+                (x_low, _), (x_high, _) = self.devices["cascode"].strips[index]
+                extend("drain", y, x0 + x_cascode + (x_low + x_high) / 2)
         for (key, y), (low, high) in spans.items():
             d.hline(M2, low, high, y, 0.32)
 
@@ -400,34 +421,39 @@ class Array:
         d.vline(M4, x_holdn, Y_HOLDN, Y_GATE_LOW, 0.5)
         d.via(2, x0 + X_REFP, Y_GATE_LOW)
         d.via(2, x0 + X_REFN, Y_GATE_HIGH)
-        d.via(2, x0 + X_OP, Y_DRAIN_P)
-        d.via(2, x0 + X_ON, Y_DRAIN_N)
 
-    def caps(self, x0):
+    def cascodes(self, x0):
+        """One cascode an output: sources on its drain bar, drain to the output column, gate to vcas."""
         d = self.draw
-        # (device, centre, mirrored, bottom plate's line, output)
-        caps = (("cap_hold", X_HOLD_N, False, Y_HOLDN, X_ON),
-                ("cap_ref", 12.0, True, None, X_ON),
-                ("cap_ref", X_REFN, False, None, X_OP),
-                ("cap_hold", X_HOLD_P, False, Y_HOLDP, X_OP))
-        for name, x_cap, mirror, y_line, x_out in caps:
-            cap = self.place(name, x0 + x_cap, Y_CAP, mirror)
-            x_plate = centre(cap.m4(0))[0]
-            d.vline(M4, x_plate, Y_CAP, Y_CAP_ROUTE, 0.5)
-            d.hline(M4, min(x_plate, x0 + x_out) - 0.25, max(x_plate, x0 + x_out) + 0.25, Y_CAP_ROUTE, 0.5)
-            if y_line is not None:
-                d.via(3, x0 + x_cap, y_line)
-                d.vline(M3, x0 + x_cap, y_line, Y_CAP, 0.5)
-        d.via(3, x0 + X_ON, Y_CAP_ROUTE)
-        d.via(3, x0 + X_OP, Y_CAP_ROUTE)
+        # (centre, its drain bar, the row where its drain turns to the output, output column, gate used)
+        for x_cascode, y_bar, y_out, x_out, gate_index in ((X_CASCODE_N, Y_DRAIN_N, Y_CASCODE_DRAIN_N, X_ON, 0),
+                                                           (X_CASCODE_P, Y_DRAIN_P, Y_CASCODE_DRAIN_P, X_OP, 1)):
+            cascode = self.place("cascode", x0 + x_cascode, Y_CASCODE)
+            for index in (0, 2):
+                d.via(1, centre(cascode.strip(index))[0], y_bar)
+            x_drain = centre(cascode.strip(1))[0]
+            d.via(1, x_drain, y_out)
+            d.hline(M2, min(x_drain, x0 + x_out) - 0.16, max(x_drain, x0 + x_out) + 0.16, y_out, 0.32)
+            d.via(2, x0 + x_out, y_out)
+            # its tap ring down to the input row's rail
+            ring = cascode.ring()
+            d.rect(M1, ring[0], self.rail_input, ring[2], ring[3])
+            # the gate contacts sit 0.16 um above the strips, so the via stands 0.3 um higher
+            gates = [cascode.gate(index) for index in range(2)]
+            x_gate, y_gate = centre(gates[gate_index])
+            y_gate += 0.3
+            d.rect(M1, gates[0][0], gates[0][1], gates[-1][2], y_gate + 0.16)
+            d.stack(x_gate, y_gate, 1, 3)
+            d.vline(M3, x_gate, y_gate, Y_VCAS, 0.5)
+            d.via(3, x_gate, Y_VCAS)
 
     def loads(self, x0):
         """R0 of both outputs, lying along the row, from the output column to a vdda stack."""
         d = self.draw
         for x_out, y in ((X_ON, Y_R0N), (X_OP, Y_R0P)):
-            (_, low), (_, high) = self.devices["r_long"].strips[1]
+            (_, low), (_, high) = self.devices["r_load"].strips[1]
             x_left = -(low + high) / 2
-            resistor = self.place("r_long", x0 + x_out - x_left, y, turn=True)
+            resistor = self.place("r_load", x0 + x_out - x_left, y, turn=True)
             d.stack(x0 + x_out, y, 1, 3)
             d.stack(centre(resistor.strip(0))[0], y, 1, 4)
 
@@ -488,6 +514,37 @@ class Array:
             gate = gates[gate_index]
             d.stack(centre(gate)[0], centre(gate)[1], 1, 4)
 
+    def clamps(self, x0):
+        """One clamp an output: source to the output column, drain to the vdda plane, gate to vcas, and
+        its tap ring to the vssa rail of the input row. The drain's metal 3 rises on the side away
+        from the output column and the gate's via stands on the other side."""
+        d = self.draw
+        for x_clamp, x_out, x_tap, side in ((X_CLAMP_N, X_ON, X_CLAMP_TAP_N, 1), (X_CLAMP_P, X_OP, X_CLAMP_TAP_P, -1)):
+            clamp = self.place("clamp", x0 + x_clamp, Y_CLAMP)
+            drain, source = (clamp.strip(0), clamp.strip(1)) if side > 0 else (clamp.strip(1), clamp.strip(0))
+            x_source, x_drain = centre(source)[0], centre(drain)[0]
+            d.via(1, x_source, Y_CLAMP_SOURCE)
+            d.hline(M2, min(x_source, x0 + x_out) - 0.16, max(x_source, x0 + x_out) + 0.16, Y_CLAMP_SOURCE, 0.32)
+            d.via(2, x0 + x_out, Y_CLAMP_SOURCE)
+            y_vdda = (Y_VDDA_LOW + Y_VDDA_HIGH) / 2
+            d.stack(x_drain, Y_CLAMP_DRAIN, 1, 3)
+            d.vline(M3, x_drain, Y_CLAMP_DRAIN, y_vdda, 0.5)
+            d.via(3, x_drain, y_vdda)
+            # the gate contact sits 0.16 um above the strips: its via stands beside the device and higher
+            gate = clamp.gate(0)
+            x_gate, y_gate = clamp.x + side * 0.9, centre(gate)[1] + 0.3
+            d.rect(M1, min(gate[0], x_gate - 0.16), gate[1], max(gate[2], x_gate + 0.16), gate[3])
+            d.rect(M1, x_gate - 0.16, gate[1], x_gate + 0.16, y_gate + 0.16)
+            d.stack(x_gate, y_gate, 1, 4)
+            d.vline(M4, x_gate, y_gate, Y_VCAS_HIGH, 0.5)
+            # tap ring to the vssa rail
+            ring = clamp.ring()
+            y_ring = (ring[1] + ring[3]) / 2
+            d.rect(M1, min(ring[0], x0 + x_tap - 0.16), ring[1], max(ring[2], x0 + x_tap + 0.16), ring[3])
+            d.stack(x0 + x_tap, y_ring, 1, 3)
+            d.stack(x0 + x_tap, self.rail_input, 1, 3)
+            d.vline(M3, x0 + x_tap, self.rail_input, y_ring, 0.5)
+
     def dummy_resistor(self, x, y):
         """A resistor shorted along its body and tied to the vdda metal 4 above it."""
         d = self.draw
@@ -496,6 +553,58 @@ class Array:
         d.rect(M1, left[0], y - 0.125, right[2], y + 0.125)
         d.stack(centre(left)[0], y, 1, 4)
         return resistor
+
+    # cascode bias at the right end: twelve R0-long units in series, then its decoupling cap
+
+    def divider(self, x_a):
+        """Units in the six resistor rows, two a row, joined in a zigzag from vdda to vssa; the first
+        junction is vcas. Returns the x where the row's lines may end."""
+        d = self.draw
+        rows = (Y_R0N, Y_R0P, Y_RYN, Y_RYP, Y_RXN, Y_RXP)
+        x_b = x_a + PITCH
+        ends = []
+        for row, y in enumerate(rows):
+            a = self.place("r_long", x_a, y, turn=True)
+            b = self.place("r_long", x_b, y, turn=True)
+            a_left, a_right, b_left, b_right = a.strip(1), a.strip(0), b.strip(1), b.strip(0)
+            d.rect(M1, a_right[0], y - 0.15, b_left[2], y + 0.15)
+            if row == 0:
+                d.stack(centre(a_left)[0], y, 1, 4)
+                x_vcas = (a_right[2] + b_left[0]) / 2
+                d.stack(x_vcas, y, 1, 3)
+                d.vline(M3, x_vcas, Y_VCAS, Y_VCAS_HIGH, 0.5)
+                d.via(3, x_vcas, Y_VCAS)
+                d.via(3, x_vcas, Y_VCAS_HIGH)
+                self.x_vcas = x_vcas
+            ends.append((centre(a_left)[0], centre(b_right)[0], y))
+        # rows join at the b end after an even row and at the a end after an odd one
+        for row in range(len(rows) - 1):
+            x_left, x_right, y = ends[row]
+            x = x_right if row % 2 == 0 else x_left
+            y_next = ends[row + 1][2]
+            d.via(1, x, y)
+            d.via(1, x, y_next)
+            d.vline(M2, x, y, y_next, 0.32)
+        # the last unit's free end, at the a end of the top row, down to the vssa plane
+        x_left, _, y = ends[-1]
+        x_drop = x_left - 2.0
+        d.rect(M1, x_drop - 0.16, y - 0.15, x_left, y + 0.15)
+        d.stack(x_drop, y, 1, 3)
+        d.vline(M3, x_drop, (Y_VSSA_LOW + Y_VSSA_HIGH) / 2, y, 0.5)
+        d.via(3, x_drop, (Y_VSSA_LOW + Y_VSSA_HIGH) / 2)
+        return x_b + 16.0
+
+    def vcas_cap(self, x_left):
+        """The 1 pF cap: its top plate meets the vcas line, its bottom plate's metal 4 drops to vssa."""
+        d = self.draw
+        device = self.devices["cap_vcas"]
+        x = x_left - device.x0
+        y = (Y_VCAS + Y_RXP) / 2 + 1.0
+        cap = self.place("cap_vcas", x, y)
+        self.x_cap = x
+        plate = cap.m4(1)
+        d.rect(M4, plate[0], (Y_VSSA_LOW + Y_VSSA_HIGH) / 2, plate[2], plate[3])
+        return x + device.x1 + 2.0
 
     # range buffer, four inverters tapering up to the 86 link switches
 
@@ -559,9 +668,10 @@ class Array:
         # left end: the termination joins dp0 to dn0 as slot -1's link would join op to op
         x_dn = x0 + X_OP - PITCH
         self.link(x_dn, x0 + X_OP, Y_RYP, Y_RXP, x0 + X_SWITCH_P)
-        d.vline(M3, x_dn, Y_CAP_ROUTE, Y_RXP, 0.5)
-        d.via(3, x_dn, Y_CAP_ROUTE)
-        d.hline(M4, x_dn - 0.25, x0 + X_ON, Y_CAP_ROUTE, 0.5)
+        d.vline(M3, x_dn, Y_TERMINATION, Y_RXP, 0.5)
+        d.via(3, x_dn, Y_TERMINATION)
+        d.via(3, x0 + X_ON, Y_TERMINATION)
+        d.hline(M4, x_dn - 0.25, x0 + X_ON + 0.25, Y_TERMINATION, 0.5)
 
         # dummy resistors closing every row at both ends, on vdda
         rows = (Y_R0N, Y_R0P, Y_RYN, Y_RYP, Y_RXN, Y_RXP)
@@ -569,7 +679,8 @@ class Array:
             for y in rows:
                 self.dummy_resistor(x_dummy, y)
             d.rect(M4, x_dummy - 14.5, Y_BAND_LOW, x_dummy + 14.5, Y_RXP + 0.6)
-        self.x_right = x_last + 80.0
+        x_lines_end = self.divider(x_last + 96.0)
+        self.x_right = self.vcas_cap(x_lines_end + 16.0)
 
         self.buffer(4.0)
         self.x_left = 0.0
@@ -582,9 +693,11 @@ class Array:
         # lines and planes along the row
         x_lines = x0 - 40.0
         for y in (Y_VBN, Y_HOLDN, Y_HOLDP, self.y_vbp):
-            d.hline(M4, x_lines, self.x_right, y, 0.5)
-        d.hline(M4, self.x_buffer_end - 0.5, self.x_right, self.y_sel, 0.5)
-        d.rect(M4, x_lines, Y_BAND_LOW, self.x_right, Y_BAND_HIGH)
+            d.hline(M4, x_lines, x_lines_end, y, 0.5)
+        d.hline(M4, self.x_buffer_end - 0.5, x_lines_end, self.y_sel, 0.5)
+        d.hline(M4, x0 - 5.0, self.x_cap, Y_VCAS, 0.5)
+        d.hline(M4, x0 - 5.0, self.x_vcas + 0.25, Y_VCAS_HIGH, 0.5)
+        d.rect(M4, x_lines, Y_BAND_LOW, x_lines_end, Y_BAND_HIGH)
         for low, high in ((Y_VSSA_LOW, Y_VSSA_HIGH), (Y_VDDA_LOW, Y_VDDA_HIGH)):
             d.rect(M4, self.x_left + 1.0, low, self.x_right, high)
             d.rect(M5, self.x_left + 1.0, low + 0.5, self.x_right, high - 0.5)

@@ -60,48 +60,47 @@ Every figure below comes from one `signoff run signoff/flash_adc.toml` of this t
 with the preamplifier array extracted from its drawn layout and every other block from its schematic
 netlist (the worst of the ten mismatch samples where a row has them). The first ten rows are the
 specification's, the rest are the project's own rows on the block benches, each guarding a finding of
-the design review. Two rows are not met on the extracted array, the bandwidth and the T/H settling.
-On the schematic array they were 169.3 MHz and 0.73 to 2.08 mV.
+the design review. Every transistor row is met on the extracted array. The cascodes and output clamps
+of the preamplifier took the bandwidth at ss_hot from 113.7 to 154.5 MHz and the T/H's held error after
+a full-scale step from 3.2 to 5.5 mV down to 0.31 to 0.64 mV (`doc/failures/array-output-wiring.md`,
+`doc/failures/preamp-output-collapse.md`).
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 | codes | 0 |  |  |  |
 | function | at most 0 | codes | 0 | 0 | 0 | 0 |
-| power | at most 18 | mW | 16.99 |  |  |  |
+| power | at most 18 | mW | 17.1 |  |  |  |
 | missing_codes_narrow | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
 | missing_codes_wide | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
-| dnl | at most 0.75 | LSB | 0.3901 (worst of 10) | 0.4255 (worst of 10) | 0.3937 (worst of 10) | 0.3848 (worst of 10) |
-| inl | at most 1 | LSB | 0.5504 (worst of 10) | 0.581 (worst of 10) | 0.5588 (worst of 10) | 0.5579 (worst of 10) |
-| dnl_stretch | at most 0.5 | LSB | 0.3901 (worst of 10) | 0.4255 (worst of 10) | 0.3937 (worst of 10) | 0.3848 (worst of 10) |
-| preamp_gain | at least 8 | V/V |  | 8.853 |  |  |
-| preamp_bandwidth | at least 150 | MHz |  | 113.7 (not met) |  |  |
+| dnl | at most 0.75 | LSB | 0.3966 (worst of 10) | 0.4057 (worst of 10) | 0.3756 (worst of 10) | 0.391 (worst of 10) |
+| inl | at most 1 | LSB | 0.7025 (worst of 10) | 0.7323 (worst of 10) | 0.7086 (worst of 10) | 0.6895 (worst of 10) |
+| dnl_stretch | at most 0.5 | LSB | 0.3966 (worst of 10) | 0.4057 (worst of 10) | 0.3756 (worst of 10) | 0.391 (worst of 10) |
+| preamp_gain | at least 8 | V/V |  | 9.03 |  |  |
+| preamp_bandwidth | at least 150 | MHz |  | 154.5 |  |  |
 | comparator_regeneration | at most 1.5 | ns | 1.037 | 1.238 | 1.481 | 0.8324 |
 | comparator_kickback | at most 20 | mV | 3.915 | 5.705 | 7.508 | 2.574 |
 | comparator_dr11 | at most 0 | decisions | 0 | 0 | 0 | 0 |
 | comparator_cm | at most 0 | decisions | 0 | 0 | 0 | 0 |
-| th_settling | at most 2.5 | mV | 3.233 (not met) | 5.509 (not met) | 4.575 (not met) | 3.191 (not met) |
-| th_pedestal | at most 3 | mV | 0.3544 | 1.696 | 1.636 | 1.745 |
-| th_pedestal_spread | at most 1.25 | mV | 0.5834 | 1.022 | 0.7996 | 0.6266 |
-| th_on_resistance | at most 150 | ohm | 88.2 | 117.5 | 124 | 61.85 |
+| th_settling | at most 2.5 | mV | 0.3167 | 0.6359 | 0.4372 | 0.3121 |
+| th_pedestal | at most 3 | mV | 0.3566 | 1.909 | 2.061 | 2.19 |
+| th_pedestal_spread | at most 1.25 | mV | 0.6888 | 1.132 | 0.9477 | 0.7817 |
+| th_on_resistance | at most 150 | ohm | 88.25 | 117.6 | 124.3 | 61.85 |
 | th_track_delay | at least 0.5, at most 1 | ns | 0.7339 | 0.9551 | 0.9126 | 0.5753 |
-| th_phase_edge | at most 100 | ps | 62.22 | 78.63 | 73.27 | 57.49 |
-| th_phase_skew | at most 20 | ps | 5.017 | 6.767 | 13.15 | 4.103 |
-| ladder_recovery | at most 0.1 | LSB | 0.007879 | 0.02796 | 0.02155 | 0.003015 |
-| ladder_range_hold | at most 0.25 | LSB | 0.02905 | 0.2413 | 0.223 | 0.02958 |
-| ladder_range_edge | at most 0.5 | ns | 0.213 | 0.2536 | 0.2437 | 0.178 |
-| ladder_break_before_make | at least 0 | ns | 0.1123 | 0.1424 | 0.1475 | 0.08441 |
+| th_phase_edge | at most 100 | ps | 62.24 | 78.67 | 73.29 | 57.51 |
+| th_phase_skew | at most 20 | ps | 5.018 | 6.815 | 13.08 | 4.126 |
+| ladder_recovery | at most 0.1 | LSB | 0.003991 | 0.009567 | 0.009671 | 0.001857 |
+| ladder_range_hold | at most 0.25 | LSB | 0.08598 | 0.1198 | 0.09669 | 0.02983 |
+| ladder_range_edge | at most 0.5 | ns | 0.2128 | 0.2534 | 0.2438 | 0.1783 |
+| ladder_break_before_make | at least 0 | ns | 0.1122 | 0.1423 | 0.1476 | 0.08405 |
 
 The drawn array alone (`signoff run signoff/flash_preamp_array.toml`, same day) passes DRC and LVS
-and reaches 131.1 MHz at tt, 112.9 MHz at ss_hot and 156.1 MHz at ff_cold against its row of 150 MHz,
-also not met. `doc/failures/array-output-wiring.md` and `doc/failures/array-hold-line-coupling.md` say
-where the capacitance comes from and what closing the two rows needs.
+and reaches 179.6 MHz at tt, 155.6 MHz at ss_hot and 213.9 MHz at ff_cold against its row of 150 MHz.
 
 The preamplifier's gain at ss, 1.71 V, 125 C with low resistors is held to 8 by the row
-`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`; its run on the extracted array gave 6.74,
-which is not met. `make crossings` runs each block bench at the crossings of the supply, temperature
-and process ranges and writes `doc/crossings.md`; that table is from the schematic array and was not
-run again on the drawn one. Power at ff_cold is 18.11 mW, outside the specification's typical
-conditions.
+`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`; its run on the extracted array gave 6.47,
+which is not met (`doc/failures/preamp-low-resistance-gain.md`). `make crossings` runs each block bench
+at the crossings of the supply, temperature and process ranges, with the array extracted, and writes
+`doc/crossings.md`. Power at ff_cold is 18.23 mW, outside the specification's typical conditions.
 
 The rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending`. The design review of the plan and what covers each finding is in
@@ -111,11 +110,12 @@ The rows that are not met, and every part of the specification not built yet, ar
 
 flash_preamp_array is drawn by `layout/flash_preamp_array.py` with gdstk. Magic's own sky130
 generators draw each device size once, and the script places those cells and wires them with
-straight metal. The 43 slices sit in one row at a 30 um pitch, with the range buffer at the left end,
-and the whole block is 1,419 x 71 um. From the bottom, a slice holds the two tails, the input quad
-(each pair's two halves ABBA on a common centroid, a dummy at each end), the reference and hold lines,
-the four neutralization caps, R0 and both averaging links lying along the row, and the bleeders and
-link switches under the vdda plane. The references enter at the bottom edge and the outputs leave at
+straight metal. The 43 slices sit in one row at a 30 um pitch, with the range buffer at the left end
+and the cascode bias (a divider of twelve R0-long units and its 1 pF cap) at the right end, and the
+whole block is 1,523 x 71 um. From the bottom, a slice holds the two tails, the input quad (each pair's
+two halves ABBA on a common centroid, a dummy at each end) with a cascode at each end of its row, the
+reference, hold and vcas lines, R0 and both averaging links lying along the row, and the bleeders, link
+switches and output clamps under the vdda plane. The references enter at the bottom edge and the outputs leave at
 the top edge, on in the column 9 um and op 21.5 um from the slice's left edge, so a comparator row
 above at the same pitch takes each output straight up. The outermost dummy slices carry the
 cross-connected terminations, and every resistor row ends in a dummy resistor on vdda.
@@ -164,22 +164,22 @@ library is relinked to export only its entry point, and the second d_cosim insta
 ## CPU time
 
 Each bench's decks at tt, rerun alone under ngspice from the folders of the `signoff run` of
-2026-12-21 (user CPU seconds; the preamplifier array extracted, the other blocks schematic):
+2026-12-21 (user CPU seconds; the preamplifier array extracted with its cascodes and clamps, the
+other blocks schematic):
 
 | bench | runs in `signoff run` | CPU at tt |
 |---|---|---|
-| convert | 4 corners | 592 s with KLU (978 s with the default solver, 859 s with the schematic array) |
-| linearity | 4 corners x 10 samples | 60 s a sample (42 s of it the comparator deck) |
-| preamp | ss_hot, and again under its fault | 58 s at ss_hot |
-| comparator | 4 corners | 14 s |
-| th | 4 corners | 76 s |
-| ladder | 4 corners | 83 s |
-| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 55 s there |
-| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 45 s |
+| convert | 4 corners | 604 s with KLU |
+| linearity | 4 corners x 10 samples | 54 s a sample (32 s of it the comparator deck) |
+| preamp | ss_hot, and again under its fault | 82 s at ss_hot |
+| comparator | 4 corners | 12 s |
+| th | 4 corners | 84 s |
+| ladder | 4 corners | 96 s |
+| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 82 s there |
+| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 66 s |
 
 `signoff` also runs Magic's extraction once in each configuration that simulates the array, about
-80 s, and the analog configuration's DRC, LVS and extraction took about 4 CPU-minutes. The whole
-`signoff run signoff/flash_adc.toml` took 128 CPU-minutes and 27 minutes on 8 cores before convert ran with KLU,
-`signoff/flash_preamp_array.toml` 10 CPU-minutes with its fault and `signoff/flash_adc_crossing.toml` 3.
-CI (`.ci/run` on a clean clone of commit eb32374, 2026-12-21) took 1,710 s, about 29 minutes, and 115
-CPU-minutes on 8 cores.
+100 s. In the analog configuration's run the DRC, LVS and extraction checks took 127, 99 and 99 s,
+its bench 233 s and its fault 102 s. The whole `signoff run signoff/flash_adc.toml` took 119
+CPU-minutes and 22 minutes on 8 cores. CI before the cascodes (`.ci/run` on a clean clone of commit
+eb32374, 2026-12-21) took 1,710 s, about 29 minutes, and 115 CPU-minutes on 8 cores.

@@ -1,4 +1,4 @@
-# Drawn array: output bandwidth 114 MHz against 150 MHz at ss_hot
+# Drawn array: output bandwidth 114 MHz against 150 MHz at ss_hot (fixed by cascodes)
 
 The schematic gives 169 to 180 MHz at ss_hot with a 4 fF wire estimate on each output. With the array drawn
 and extracted (Magic, capacitance only), the preamp bench at ss_hot gave:
@@ -44,5 +44,31 @@ The gain-bandwidth product on the extracted array is 8.85 x 114 MHz = 1.0 GHz, a
 1.2 GHz at least. The power row leaves 1.0 mW at tt, about 7 % more preamplifier current, which is not enough.
 Closing it needs the array's current or output capacitance changed at the level of the design: fewer
 dummy slices to pay for more current, shorter input devices, or smaller neutralization caps traded against
-the T/H settling. Until then `preamp_bandwidth` and the array's own `array_bandwidth` stay in signoff/pending
-with their extracted figures.
+the T/H settling.
+
+## Fix
+
+The output capacitance that the gain-bandwidth product pays for was mostly the input devices: two drains
+with their generated metal (about 7 fF each on the drawn quad, where ABBA leaves every finger its own drain),
+their Cgd, 4.8 fF of drain-bar metal over the tail nodes, and the two neutralization caps that cancelled
+those Cgd currents on the reference and hold gates. A cascode on each crossed drain node takes all of that
+off the output. The scratch edits below put an ideal-biased cascode into the same reduced extracted netlist
+and removed the four neutralization caps (preamp deck of the signoff run at ss_hot, ngspice alone; the
+metal of the old drain bars still sits on the outputs there):
+
+| edit of the extracted array | gain_min | bandwidth_min_mhz |
+|---|---|---|
+| none | 8.85 | 113.7 |
+| neutralization caps removed, no cascode | 8.85 | 99.0 |
+| cascode nfet_01v8_lvt W 8, L 0.35 at 1.45 V | 10.21 | 122.9 |
+| the same with vcas = 0.92 vdda and R0 0.78 of its length, bleeders 0.953 | 9.06 | 139.4 |
+
+The cascodes raise r_out to the bleeder's alone, so R0 went to 0.78 of its length for the same gain, and the
+bleeders to 0.953 of their width so that the lower R0 carries more current and the output CM stays near
+1.32 V at ss_hot. vcas comes from a divider of twelve R0-long units, 11/12 of vdda, with a 1 pF cap. In the
+drawing the cascodes stand at the two ends of the input row, between the drain bars and the output columns,
+and the neutralization cap row is gone; the divider and its cap sit at the right end of the block.
+
+Drawn and extracted, `signoff sim signoff/flash_adc.toml preamp --corner ss_hot` gave gain 9.06 and 167.2 MHz.
+The output clamps that the T/H settling then needed (`doc/failures/preamp-output-collapse.md`) brought it to
+gain 9.03 and 154.5 MHz, which meets the row of 150 MHz with 3 % to spare.

@@ -30,3 +30,8 @@ After the preamplifier current and R0 were scaled by 1.2 for the hold-side neutr
 (doc/failures/th-array-settling.md), `signoff run signoff/flash_adc_crossing.toml` gives 6.82 at the ss crossing,
 and `make crossings` gives 7.15 (tt) and 7.46 (ff, 1.71 V, 125 C, res low). The ss case is the row
 preamp_gain_res_low of that configuration, listed as not met.
+
+With the cascodes of `doc/failures/array-output-wiring.md` (attempt 8), r_out is the bleeder's alone, near 70 kohm,
+so the gain follows R0 more closely than before: `signoff run signoff/flash_adc_crossing.toml` on the extracted
+array gives 6.47 at the ss crossing against 9.03 at ss_hot (6.74 before the cascodes). The row stays listed as not
+met; a tail current that follows 1/R0, so that gm R0 holds over the resistor corners, is the next design to try.
