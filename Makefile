@@ -49,7 +49,7 @@ layout-plot: $(ARRAY_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(ARRAY_GDS) doc/flash_preamp_array.png
 
 # Block benches at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings: $(COSIM_LIBS)
+crossings: $(COSIM_LIBS) $(ARRAY_GDS) $(ARRAY_NETLIST)
 	python3 benches/crossings.py
 
 # d_cosim libraries
