@@ -92,6 +92,8 @@ test-rtl:
 	vvp -n $(RTL_DIR)/flash_encoder_tb
 	iverilog -g2012 -Wall -o $(RTL_DIR)/flash_range_tb tb/flash_range_tb.sv rtl/flash_range.sv rtl/flash_encoder.sv
 	vvp -n $(RTL_DIR)/flash_range_tb
+	iverilog -g2012 -Wall -o $(RTL_DIR)/flash_adc_model_tb tb/flash_adc_model_tb.sv rtl/flash_adc_model.sv rtl/flash_encoder.sv rtl/flash_range.sv
+	vvp -n $(RTL_DIR)/flash_adc_model_tb +params=tests/cases/model_ideal.params
 
 test-python:
 	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -6,7 +6,8 @@ CODES = COMPARATORS + 1
 CENTRE = 16
 
 
-def _vector(name, values):
+def vector(name, values, finite=True):
+    """A one-dimensional float array, or a ValueError that names it; finite=False lets NaN through."""
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
@@ -17,13 +18,13 @@ def _vector(name, values):
         raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
     if array.size == 0:
         raise ValueError(f"{name} is empty")
-    if not numpy.all(numpy.isfinite(array)):
+    if finite and not numpy.all(numpy.isfinite(array)):
         raise ValueError(f"{name} holds NaN or infinite values")
     return array
 
 
 def _levels(levels):
-    array = _vector("transitions", levels)
+    array = vector("transitions", levels)
     if array.size != COMPARATORS:
         raise ValueError(f"expected {COMPARATORS} transitions, got {array.size}")
     return array
@@ -36,8 +37,8 @@ def crossing(inputs, values, window=0.0):
     first and last. Any other output that crosses more than once, never crosses, or only falls
     through zero raises ValueError.
     """
-    x = _vector("inputs", inputs)
-    y = _vector("values", values)
+    x = vector("inputs", inputs)
+    y = vector("values", values)
     if x.size != y.size:
         raise ValueError(f"inputs has {x.size} points but values has {y.size}")
     if x.size < 2:
@@ -78,7 +79,7 @@ def transitions(inputs, outputs, offsets, window=0.0):
     outputs holds the 31 averaged differential outputs in order j = 1..31, each sampled at inputs,
     and offsets the 31 comparator input offsets.
     """
-    x = _vector("inputs", inputs)
+    x = vector("inputs", inputs)
     if outputs is None:
         raise ValueError("outputs is missing")
     try:
@@ -89,7 +90,7 @@ def transitions(inputs, outputs, offsets, window=0.0):
         raise ValueError(f"outputs must be {COMPARATORS} arrays, got shape {rows.shape}")
     if rows.shape[1] != x.size:
         raise ValueError(f"outputs have {rows.shape[1]} points but inputs has {x.size}")
-    vos = _vector("offsets", offsets)
+    vos = vector("offsets", offsets)
     if vos.size != COMPARATORS:
         raise ValueError(f"expected {COMPARATORS} offsets, got {vos.size}")
 
@@ -150,7 +151,7 @@ def ramp_offsets(levels, decisions):
     between the last level decided 0 and the first decided 1, so chatter widens nothing beyond it.
     A comparator that starts at 1, ends at 0 or never flips raises ValueError.
     """
-    steps = _vector("levels", levels)
+    steps = vector("levels", levels)
     if numpy.any(numpy.diff(steps) <= 0):
         raise ValueError("levels must rise strictly")
     table = numpy.asarray(decisions)
@@ -183,7 +184,7 @@ def centre_margin(levels, lsb):
 
 def peak(values):
     """Largest magnitude in values."""
-    return float(numpy.max(numpy.abs(_vector("values", values))))
+    return float(numpy.max(numpy.abs(vector("values", values))))
 
 
 def summary(levels, lsb):

@@ -102,6 +102,11 @@ which is not met (`doc/failures/preamp-low-resistance-gain.md`). `make crossings
 at the crossings of the supply, temperature and process ranges, with the array extracted, and writes
 `doc/crossings.md`. Power at ff_cold is 18.23 mW, outside the specification's typical conditions.
 
+The real-number model (`rtl/flash_adc_model.sv`, described in `doc/model.md`) runs in Icarus
+under `make test-rtl`, where it matches the ideal transfer with ideal parameters. It does not take
+its parameters from the blocks yet, so there is no SNDR figure. `python/spectrum.py` and
+`python/code_levels.py` hold the FFT and transition-level measurements that its bench will use.
+
 The rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending`. The design review of the plan and what covers each finding is in
 `doc/design_review.rst`, and each failure met during the design has a short note in `doc/failures/`.
@@ -137,8 +142,8 @@ planted fault, a via row that puts pair A's outer devices on the wrong output, i
 and runs the whole converter at the typical corner (the `convert` bench), printing the number of wrong
 codes and the power.
 
-`make test` runs the Icarus testbenches of the encoder and the range logic, the Python measurement
-tests and the d_cosim smoke tests, then `signoff run` on each configuration in `signoff/`, and prints
+`make test` runs the Icarus testbenches of the encoder, the range logic and the real-number model,
+the Python measurement tests and the d_cosim smoke tests, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. CI (`.ci/run`) installs what the build uses and calls `make test`.
 
 `make crossings` runs the block benches at the crossings of the ranges, outside CI, and writes
@@ -181,5 +186,6 @@ other blocks schematic):
 `signoff` also runs Magic's extraction once in each configuration that simulates the array, about
 100 s. In the analog configuration's run the DRC, LVS and extraction checks took 127, 99 and 99 s,
 its bench 233 s and its fault 102 s. The whole `signoff run signoff/flash_adc.toml` took 119
-CPU-minutes and 22 minutes on 8 cores. CI before the cascodes (`.ci/run` on a clean clone of commit
-eb32374, 2026-12-21) took 1,710 s, about 29 minutes, and 115 CPU-minutes on 8 cores.
+CPU-minutes and 22 minutes on 8 cores. CI (`.ci/run` on a clean clone of commit 9a6266c, 2026-12-21)
+took 2,152 s, about 36 minutes, and 145 CPU-minutes on 8 cores; before the cascodes and clamps it took
+1,710 s and 115 CPU-minutes.
