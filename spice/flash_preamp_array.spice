@@ -16,8 +16,8 @@ xb1 opx inn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.
 xb2 onx refn tailb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * cascodes
-* 94 uA each, W 8 in two fingers with one shared drain: each adds about 2 fF to its output against the
-* 15 fF of two input drains, their Cgd and the neutralization caps that the first cut carried there.
+* 94 uA each, W 8 in two fingers with one shared drain. Each output now carries one cascode's drain
+* and Cgd in place of two input drains, their Cgd and two neutralization caps, about 23 fF on the schematic.
 * lvt at L 0.35 keeps Vgs near 0.87 V with the body effect (ss_hot), so vcas = 11/12 vdda holds the
 * input drains near 0.7 V: above 1.09 V - Vt for the pair on the highest crossing of the wide range,
 * and about 0.5 V below the lowest output common mode (1.21 V at ss_cold over mismatch).
@@ -28,8 +28,9 @@ xcp op vcas opx vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32
 * A full-scale input steers 188 uA into one output, which R0 and its bleeder cannot supply, so that
 * output falls until the cascode and the input devices sit in triode, and it recovers too slowly for
 * the next sample: 7.3 mV of held error after a full-scale step at ss_cold. Each clamp follows vcas
-* and holds its output above about 0.8 V. At the output CM it sits 0.2 to 0.4 V below its threshold
-* and takes 0.03 of the gain at ss_hot; W 4 leaves 0.6 mV of held error, W 2 1.0 mV and W 1 3.1 mV.
+* and catches its output about one Vgs below it. At the output CM it sits 0.2 to 0.4 V below its
+* threshold and costs 0.3 % of the gain at ss_hot. At ss_hot W 4 leaves 0.6 mV of held error, W 2
+* 1.0 mV and W 1 3.1 mV.
 xkn vdda vcas on vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp vdda vcas op vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -35,7 +35,7 @@ ss_cold.
 ## Fix
 
 Each output has an nfet_01v8_lvt clamp, W 4, L 0.35, from vdda with its gate on vcas. It follows the
-cascode bias and holds the output above about 0.8 V, and at the output CM it sits 0.2 to 0.4 V below its
+cascode bias and catches the output about one Vgs below vcas, and at the output CM it sits 0.2 to 0.4 V below its
 threshold. At W 2 the pedestal spread at ss_hot rose to 1.29 mV against 1.25, so W 4 stays. The clamps
 stand in the pfet row between the pfets' wells, each with its own tap ring on a metal 3 column to the input
 row's vssa rail; without the ring Magic reported LU.2 (n-diffusion more than 15 um from a p-tap).
