@@ -24,14 +24,12 @@ def transition_levels(inputs, codes):
     chatter after the first crossing moves nothing. A code that never appears is missing and its
     level is NaN. The ramp must start in code 0 and should end in code 31.
     """
-    x = vector("inputs", inputs, finite=False)
+    x = vector("inputs", inputs)
     c = vector("codes", codes, finite=False)
     if x.size < 2:
         raise ValueError("a ramp needs at least two samples")
     if c.size != x.size:
         raise ValueError(f"inputs has {x.size} samples but codes has {c.size}")
-    if not numpy.isfinite(x).all():
-        raise ValueError("inputs holds NaN or infinite values")
     if numpy.any(numpy.diff(x) <= 0):
         raise ValueError("inputs must rise strictly")
     if numpy.isnan(c).any():

@@ -10,11 +10,9 @@ TOP_CODE = 31
 
 
 def _record(codes):
-    array = vector("record", codes, finite=False)
+    array = vector("record", codes)
     if array.size != POINTS:
         raise ValueError(f"record must hold {POINTS} codes, got {array.size}")
-    if numpy.isnan(array).any():
-        raise ValueError("record holds NaN")
     if array.min() < 0 or array.max() > TOP_CODE:
         raise ValueError(f"codes must lie in 0..{TOP_CODE}, got {array.min():g} to {array.max():g}")
     if array.min() == array.max():
