@@ -27,10 +27,29 @@ test: test-unit signoff
 test-unit: test-rtl test-python test-cosim
 
 # Sign-off of every configuration, then the list of what is still open
+# The configurations run side by side, each with its own log, so that one configuration's serial steps
+# (extraction, DRC, a fault's rebuild) overlap another's benches. The logs are printed whole at the end.
+SIGNOFF_LOGS := build/logs
+
 signoff: $(COSIM_LIBS) benches/convert.sp $(ARRAY_GDS) $(ARRAY_NETLIST)
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	    echo "signoff run $$config > $$log"; \
+	    { signoff run $$config > $$log 2>&1; echo "exit $$?" >> $$log; } & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	    echo "--- $$config"; \
+	    cat $$log; \
+	    tail -1 $$log | grep -qx 'exit 0' || status=1; \
+	done; \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Drawn preamplifier array; Magic draws each device, the script places and wires them
 layout: $(ARRAY_GDS) $(ARRAY_NETLIST)

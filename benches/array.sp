@@ -162,6 +162,11 @@ xc31 op31 on31 vddd t31 tb31 vbc vdda 0 vddd 0 flash_comparator
 .control
 set num_threads=1
 
+* The direct Newton attempt at each operating point fails on this array and ends in gmin stepping, so
+* we skip it. With KLU as well, the run at tt took 30 CPU-s against 75 s, with the same figures to six digits.
+option noopiter
+option klu
+
 save vd holdp holdn op1 on1 op16 on16 op31 on31
 set failed = 0
 set gain_min = 1e9

@@ -195,6 +195,10 @@ xadc vinp vinn vrefp vrefn ibias clk range rst_n code4 code3 code2 code1 code0 c
 .control
 set num_threads=1
 
+* The d_cosim instances make ngspice cut trtol from 7 to 1 for the whole circuit. A 161 ns piece at tt
+* took 188 CPU-s that way and 100 s at the default of 7, with the same codes and power within 0.01 %.
+set xtrtol=7
+
 * With the extracted array KLU takes 592 CPU-s at tt against 978 s for the default solver, with the
 * same codes and power.
 option klu

@@ -154,6 +154,12 @@ cwtb31 tb31 0 5f
 
 .control
 set num_threads=1
+
+* ngspice cuts trtol to 1 for the range logic's d_cosim. At 7 the held error after a range change moved
+* from 0.086 to 0.097 LSB at tt, at 2 it stays within 0.001 LSB of a run with a quarter of the largest
+* step, in 17 % less CPU.
+set xtrtol=2
+
 save vdda vddd vrefp vrefn phi_trk phi_rst range_q holdp holdn vinp vinn
 + xladder.narrow_n xladder.narrow_p xladder.wide_n xladder.wide_p
 + rp6 rn6 rp7 rn7 rp8 rn8 rp9 rn9 rp10 rn10 rp11 rn11 rp12 rn12 rp13 rn13 rp14 rn14 rp15 rn15 rp16 rn16 rp17

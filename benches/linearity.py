@@ -15,9 +15,10 @@ SLOTS = range(43)
 LSB = {"narrow": 0.0125, "wide": 0.025}
 RAMP_START_NS = 20
 SWEEP_NS = 4800
-SWEEP_POINTS = 240
-RAMP_MV = 30
-RAMP_CYCLES = 24
+SWEEP_POINTS = 120
+SEARCH_MV = 32
+SEARCH_STEPS = 7
+STEP_WINDOW_NS = (0.5, 2.5)
 PERIOD_NS = 10
 SOURCE_OHM = 10e3
 
@@ -71,9 +72,11 @@ def tail_probes(netlist):
 # runs the whole operating-point search at every DC point, which costs about a second a point. The
 # ramp's lag (0.1 mV for a 1 ns output time constant) is common to every transition, so it cancels
 # in end-point DNL and INL.
-# Both ranges run in one deck, the wide one after an alter of the range pin. Expanding the netlist
-# with mismatch takes about 9 s, twice the two ramps together, and one deck also keeps one mismatch
-# draw for both ranges.
+# Both ranges run in one deck, the wide one after an alter of the range pin, which also keeps one
+# mismatch draw for both ranges. The ramp is read every 0.32 LSB, where linear interpolation across
+# the crossings gave the figures of a read every 0.16 LSB within 0.0002 LSB in 30 % less CPU. The
+# operating point skips its direct Newton attempt, which fails here and ends in gmin stepping, and KLU
+# solves the matrix. Together they took the deck from 11.0 to 7.7 CPU-s with the outputs within 0.3 uV.
 def sweep_deck(env):
     stop = RAMP_START_NS + SWEEP_NS
     probes = " ".join(f"v(op{j}) v(on{j})" for j in OUTPUTS)
@@ -86,7 +89,7 @@ def sweep_deck(env):
              f"xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder",
              "xbias ibias vbn vbp vbc vdda 0 flash_bias",
              f"xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array",
-             ".control", "set num_threads=1", f"save vd {probes} {tails} {saturation}"]
+             ".control", "set num_threads=1", "option noopiter", "option klu", f"save vd {probes} {tails} {saturation}"]
     for name, range_pin in (("narrow", 0), ("wide", 1)):
         lines += [f"alter vrange dc = {range_pin * float(env['SIGNOFF_VDD'])}",
                   f"alter vspan dc = {19 * LSB[name]:.5f}",
@@ -98,24 +101,43 @@ def sweep_deck(env):
     return "\n".join(lines) + "\n"
 
 
+# Each comparator finds its own offset by a binary search on its input, one decision a cycle. Its
+# latched output t steers a current into a 1 pF integrator during the reset phase after each
+# decision, down by the search step after a 1 and up after a 0, with the step halved each cycle.
+# Seven decisions bracket an offset within +-32 mV to 0.25 mV in 8 cycles, where a ramp took 26
+# cycles to read 2.5 mV steps.
+def search_current():
+    """Shared pwl of the integrator current in uA for 1 pF: one pulse a step, each of half the area before."""
+    start, stop = STEP_WINDOW_NS
+    edge = 0.1
+    points = ["0 0"]
+    for step in range(SEARCH_STEPS):
+        base = (step + 2) * PERIOD_NS
+        # trapezoid area (stop - start - edge) ns times the current gives the step on 1 pF
+        current = SEARCH_MV / 2 ** (step + 1) / (stop - start - edge)
+        points += [f"{base + start:g}n 0", f"{base + start + edge:g}n {current:.6g}",
+                   f"{base + stop - edge:g}n {current:.6g}", f"{base + stop:g}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def comparator_deck(env, level):
-    """Every comparator sees the same slow ramp, one step a cycle, at the outputs' common mode."""
-    stop = (RAMP_CYCLES + 2) * PERIOD_NS
-    ramp = f"pwl(0 {-RAMP_MV}m {PERIOD_NS}n {-RAMP_MV}m {(RAMP_CYCLES + 1) * PERIOD_NS}n {RAMP_MV}m)"
+    """Every comparator at the outputs' common mode, each with its own search source."""
+    stop = (SEARCH_STEPS + 1) * PERIOD_NS
     lines = ["linearity comparator offsets", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ibias vdda ibias 20u",
              "xbias ibias vbn vbp vbc vdda 0 flash_bias",
              f"vclk phi_rst 0 pulse(0 {{vddd}} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS}n)",
-             f"vramp ramp 0 {ramp}", f"vcm cm 0 {level:.4f}",
-             "bp sp 0 v = v(cm) + v(ramp) / 2", "bn sn 0 v = v(cm) - v(ramp) / 2"]
-    outputs = []
+             f"vstep step 0 {search_current()}", f"vcm cm 0 {level:.4f}"]
+    saved = []
     for j in OUTPUTS:
-        lines.append(f"rp{j} sp inp{j} {SOURCE_OHM:g}")
-        lines.append(f"rn{j} sn inn{j} {SOURCE_OHM:g}")
-        lines.append(f"xc{j} inp{j} inn{j} phi_rst t{j} tb{j} vbc vdda 0 vddd 0 flash_comparator")
-        outputs.append(f"t{j}")
-    lines += [".control", "set num_threads=1", "save ramp " + " ".join(outputs), f"tran 0.1n {stop}n",
-              "wrdata comparators.txt " + " ".join(outputs), ".endc", ".end"]
+        lines += [f"bs{j} 0 x{j} i = (1 - 2 * v(t{j}) / {{vddd}}) * v(step) * 1e-6", f"cs{j} x{j} 0 1p",
+                  f"rs{j} x{j} 0 1e9",
+                  f"bp{j} sp{j} 0 v = v(cm) + v(x{j}) / 2", f"bn{j} sn{j} 0 v = v(cm) - v(x{j}) / 2",
+                  f"rp{j} sp{j} inp{j} {SOURCE_OHM:g}", f"rn{j} sn{j} inn{j} {SOURCE_OHM:g}",
+                  f"xc{j} inp{j} inn{j} phi_rst t{j} tb{j} vbc vdda 0 vddd 0 flash_comparator"]
+        saved += [f"t{j}", f"x{j}"]
+    lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saved), f"tran 0.1n {stop}n",
+              "wrdata comparators.txt " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -144,14 +166,13 @@ def read_pairs(path, columns):
 
 
 def comparator_decisions(folder, supply):
-    """Each comparator's decisions on the ramp, one row a cycle, and the ramp level of each cycle."""
-    time, values = read_pairs(folder / "comparators.txt", len(OUTPUTS))
-    # a decision is read just before the rising edge that ends its cycle
-    reads = [(cycle + 1) * PERIOD_NS * 1e-9 - 0.2e-9 for cycle in range(1, RAMP_CYCLES + 1)]
-    decisions = numpy.array([values[numpy.searchsorted(time, when, side="right") - 1] > supply / 2 for when in reads])
-    step = 2 * RAMP_MV / RAMP_CYCLES
-    levels = (-RAMP_MV + (numpy.arange(1, RAMP_CYCLES + 1) - 0.5) * step) * 1e-3
-    return levels, decisions.astype(int)
+    """Each comparator's input level and decision, one row a search step."""
+    time, values = read_pairs(folder / "comparators.txt", 2 * len(OUTPUTS))
+    # a decision is read just before the rising edge that ends its cycle, with the level it was made at
+    reads = [(step + 2) * PERIOD_NS * 1e-9 - 0.2e-9 for step in range(SEARCH_STEPS)]
+    rows = numpy.array([values[numpy.searchsorted(time, when, side="right") - 1] for when in reads])
+    decisions = (rows[:, 0::2] > supply / 2).astype(int)
+    return rows[:, 1::2], decisions
 
 
 def main():
@@ -175,7 +196,7 @@ def main():
     measured = float(numpy.mean(numpy.concatenate([sweeps[name][2] for name in sweeps])))
     run(folder, {"comparators": comparator_deck(env, measured)})
     levels, decisions = comparator_decisions(folder, supply)
-    vos = transitions.ramp_offsets(levels, decisions)
+    vos = transitions.search_offsets(levels, decisions)
     print(f"comparator_cm = {measured:.4f}")
     print(f"comparator_offset_sigma_mv = {numpy.std(vos, ddof=1) * 1e3:.4f}")
 

@@ -78,10 +78,15 @@ set num_threads=1
 
 * KLU gives the same figures as the default solver here in about half the CPU time.
 option klu
+
+* At the default trtol of 7 the pedestal and the phase edges moved with the largest step (pedestal
+* 0.36, 0.72 and 0.87 mV at 50, 20 and 10 ps, tt). With trtol 1 a largest step of 50, 100 or 200 ps
+* agrees with the 10 ps run within 0.03 mV and 1 ps, and 200 ps took 10 to 20 % more CPU than 50 ps at 7.
+option trtol=1
 save v(half) v(clk) v(trk) v(trkb) v(err) v(holdp) v(holdn) v(inp) v(inn)
 + v(xron1.holdp) v(xron1.holdn) v(xron2.holdp) v(xron2.holdn) v(xron3.holdp) v(xron3.holdn)
 + v(xron1.inp) v(xron1.inn) v(xron2.inp) v(xron2.inn) v(xron3.inp) v(xron3.inn)
-tran 10p 136n 0 50p
+tran 10p 136n 0 200p
 let half = v(half)[0]
 let full = 2 * half
 let low10 = 0.1 * full

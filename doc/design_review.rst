@@ -181,8 +181,10 @@ more cases came from an outside reading of the plan. The rows below follow the s
    * - DR20
      - The whole CI took 70 minutes on 8 cores before the drawn array, model and flow.
      - high
-     - Each bench within its share of about 240 CPU-minutes.
-     - CPU time of every bench and CI's wall time in the README.
+     - Each bench within its share of about 170 CPU-minutes, counted as each run costs inside CI,
+       so that CI passes within 100 minutes on two cores and near 30 on 8.
+     - CPU time of every bench, alone and inside CI, and CI's wall time on 8 and on two cores in
+       the README.
    * - DR21
      - An asynchronous release of rst_n inside a clock edge's recovery time lets each Gray
        flip-flop leave reset on its own, for example binary 31 for 20.

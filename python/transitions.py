@@ -23,6 +23,16 @@ def vector(name, values, finite=True):
     return array
 
 
+def numeric(name, values):
+    """A float array of any shape, or a ValueError that names it."""
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        return numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a numeric array: {error}") from None
+
+
 def _levels(levels):
     array = vector("transitions", levels)
     if array.size != COMPARATORS:
@@ -80,12 +90,7 @@ def transitions(inputs, outputs, offsets, window=0.0):
     and offsets the 31 comparator input offsets.
     """
     x = vector("inputs", inputs)
-    if outputs is None:
-        raise ValueError("outputs is missing")
-    try:
-        rows = numpy.asarray(outputs, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"outputs is not a numeric array: {error}") from None
+    rows = numeric("outputs", outputs)
     if rows.ndim != 2 or rows.shape[0] != COMPARATORS:
         raise ValueError(f"outputs must be {COMPARATORS} arrays, got shape {rows.shape}")
     if rows.shape[1] != x.size:
@@ -144,29 +149,39 @@ def transition_errors(levels, lsb):
     return (t - ideal) / lsb
 
 
-def ramp_offsets(levels, decisions):
-    """Input offset of each comparator from its decisions on a rising ramp, one decision a level.
+def search_offsets(levels, decisions):
+    """Input offset of each comparator from its decisions, one row a decision and one column a comparator.
 
-    decisions has one row a level and one column a comparator. The offset is the middle of the span
-    between the last level decided 0 and the first decided 1, so chatter widens nothing beyond it.
-    A comparator that starts at 1, ends at 0 or never flips raises ValueError.
+    levels holds the input of each decision, either one column shared by every comparator (a ramp) or
+    one column a comparator (a search). The offset is the middle of the span between the highest level
+    decided 0 and the lowest decided 1, so chatter widens nothing beyond it. A comparator whose lowest
+    level is decided 1 or whose highest is decided 0 raises ValueError, since its offset lies outside
+    the levels it saw.
     """
-    steps = vector("levels", levels)
-    if numpy.any(numpy.diff(steps) <= 0):
-        raise ValueError("levels must rise strictly")
     table = numpy.asarray(decisions)
-    if table.ndim != 2 or table.shape[0] != steps.size:
-        raise ValueError(f"decisions must have {steps.size} rows, got shape {table.shape}")
+    if table.ndim != 2:
+        raise ValueError(f"decisions must have one row a decision and one column a comparator, got shape {table.shape}")
     if not numpy.isin(table, (0, 1)).all():
         raise ValueError("decisions must be 0 or 1")
+    steps = numeric("levels", levels)
+    if steps.ndim == 1:
+        steps = numpy.repeat(steps[:, None], table.shape[1], axis=1)
+    if steps.shape != table.shape:
+        raise ValueError(f"levels must have shape {table.shape} or {table.shape[0]} rows, got {numpy.shape(levels)}")
+    if not numpy.all(numpy.isfinite(steps)):
+        raise ValueError("levels hold NaN or infinite values")
     offsets = numpy.empty(table.shape[1])
     for column in range(table.shape[1]):
-        row = table[:, column].astype(bool)
+        order = numpy.argsort(steps[:, column], kind="stable")
+        level = steps[order, column]
+        if numpy.any(numpy.diff(level) <= 0):
+            raise ValueError(f"comparator {column}: a level repeats")
+        row = table[order, column].astype(bool)
         if row[0] or not row[-1]:
-            raise ValueError(f"comparator {column}: decisions do not go from 0 to 1 over the ramp")
-        last_zero = numpy.flatnonzero(~row)[-1]
-        first_one = numpy.flatnonzero(row)[0]
-        offsets[column] = 0.5 * (steps[last_zero] + steps[first_one])
+            raise ValueError(f"comparator {column}: its offset lies outside the levels it was given")
+        highest_zero = numpy.flatnonzero(~row)[-1]
+        lowest_one = numpy.flatnonzero(row)[0]
+        offsets[column] = 0.5 * (level[highest_zero] + level[lowest_one])
     return offsets
 
 

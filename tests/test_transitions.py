@@ -146,32 +146,64 @@ class TransitionsTest(unittest.TestCase):
                 transitions.transitions(inputs, rows, vos)
 
 
-class RampOffsetTest(unittest.TestCase):
+def binary_search(offsets, span, steps):
+    """Levels and decisions of a binary search from 0 with steps of span / 2, span / 4, ..."""
+    level = numpy.zeros(len(offsets))
+    levels, decisions = [], []
+    for step in range(steps):
+        decided = (level > offsets).astype(int)
+        levels.append(level.copy())
+        decisions.append(decided)
+        level = level + numpy.where(decided, -1, 1) * span / 2 ** (step + 1)
+    return numpy.array(levels), numpy.array(decisions)
 
-    def test_offsets_between_levels(self):
+
+class SearchOffsetTest(unittest.TestCase):
+
+    def test_ramp_offsets_between_levels(self):
         levels = numpy.arange(-5, 6) * 1e-3
         offsets = numpy.array([-2.5e-3, 0.5e-3, 3.5e-3])
         decisions = (levels[:, None] > offsets[None, :]).astype(int)
-        numpy.testing.assert_allclose(transitions.ramp_offsets(levels, decisions), offsets, atol=1e-12)
+        numpy.testing.assert_allclose(transitions.search_offsets(levels, decisions), offsets, atol=1e-12)
+
+    def test_binary_search_finds_each_offset(self):
+        offsets = numpy.array([-20.3e-3, -0.4e-3, 3.1e-3, 17.7e-3, 29.9e-3])
+        levels, decisions = binary_search(offsets, 32e-3, 7)
+        found = transitions.search_offsets(levels, decisions)
+        numpy.testing.assert_allclose(found, offsets, atol=32e-3 / 2 ** 7)
+
+    def test_order_of_rows_does_not_matter(self):
+        offsets = numpy.array([-7.2e-3, 11.4e-3])
+        levels, decisions = binary_search(offsets, 32e-3, 6)
+        forward = transitions.search_offsets(levels, decisions)
+        backward = transitions.search_offsets(levels[::-1], decisions[::-1])
+        numpy.testing.assert_allclose(forward, backward, atol=1e-15)
 
     def test_chatter_takes_the_middle(self):
         levels = numpy.arange(8) * 1.0
         decisions = numpy.array([[0, 0, 1, 0, 1, 1, 1, 1]]).T
-        self.assertAlmostEqual(transitions.ramp_offsets(levels, decisions)[0], 2.5)
+        self.assertAlmostEqual(transitions.search_offsets(levels, decisions)[0], 2.5)
+        shuffled = numpy.array([5, 0, 3, 7, 1, 6, 2, 4])
+        self.assertAlmostEqual(transitions.search_offsets(levels[shuffled], decisions[shuffled])[0], 2.5)
 
-    def test_wrong_direction_raises(self):
+    def test_offset_outside_the_levels_raises(self):
         levels = numpy.arange(6) * 1.0
         for column in ([1, 1, 1, 0, 0, 0], [0] * 6, [1] * 6):
             with self.assertRaises(ValueError):
-                transitions.ramp_offsets(levels, numpy.array([column]).T)
+                transitions.search_offsets(levels, numpy.array([column]).T)
+        levels, decisions = binary_search(numpy.array([40e-3, -40e-3]), 32e-3, 7)
+        with self.assertRaises(ValueError):
+            transitions.search_offsets(levels, decisions)
 
     def test_garbled_input_raises(self):
         levels = numpy.arange(6) * 1.0
         good = numpy.array([[0, 0, 0, 1, 1, 1]]).T
-        for bad_levels, bad_decisions in ((levels[::-1], good), (levels[:5], good), (levels, good * 2),
-                                          (levels, good[:, 0]), (None, good), ([numpy.nan] * 6, good)):
-            with self.assertRaises(ValueError):
-                transitions.ramp_offsets(bad_levels, bad_decisions)
+        repeated = numpy.array([0, 1, 2, 2, 4, 5]) * 1.0
+        for bad_levels, bad_decisions in ((levels[:5], good), (levels, good * 2), (levels, good[:, 0]),
+                                          (None, good), ([numpy.nan] * 6, good), (repeated, good),
+                                          (numpy.ones((6, 2)), good), (["a"] * 6, good)):
+            with self.subTest(levels=bad_levels), self.assertRaises(ValueError):
+                transitions.search_offsets(bad_levels, bad_decisions)
 
 
 class LinearityTest(unittest.TestCase):

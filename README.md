@@ -62,36 +62,39 @@ netlist (the worst of the ten mismatch samples where a row has them). The first 
 specification's, the rest are the project's own rows on the block benches, each guarding a finding of
 the design review. Every transistor row is met on the extracted array. The cascodes and output clamps
 of the preamplifier took the bandwidth at ss_hot from 113.7 to 154.5 MHz and the T/H's held error after
-a full-scale step from 3.2 to 5.5 mV down to 0.31 to 0.64 mV (`doc/failures/array-output-wiring.md`,
-`doc/failures/preamp-output-collapse.md`).
+a full-scale step from 3.2 to 5.5 mV down to 0.31 to 0.62 mV (`doc/failures/array-output-wiring.md`,
+`doc/failures/preamp-output-collapse.md`). The T/H figures are those of a run at trtol 1, which agree
+with a 10 ps step. The bench's earlier step moved its pedestal by up to 0.5 mV either way, and at
+ff_cold the pedestal spread now reads 1.232 mV against its limit of 1.25 mV
+(`doc/failures/th-bench-time-step.md`).
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 | codes | 0 |  |  |  |
 | function | at most 0 | codes | 0 | 0 | 0 | 0 |
-| power | at most 18 | mW | 17.1 |  |  |  |
+| power | at most 18 | mW | 17.11 |  |  |  |
 | missing_codes_narrow | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
 | missing_codes_wide | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
-| dnl | at most 0.75 | LSB | 0.3966 (worst of 10) | 0.4057 (worst of 10) | 0.3756 (worst of 10) | 0.391 (worst of 10) |
-| inl | at most 1 | LSB | 0.7025 (worst of 10) | 0.7323 (worst of 10) | 0.7086 (worst of 10) | 0.6895 (worst of 10) |
-| dnl_stretch | at most 0.5 | LSB | 0.3966 (worst of 10) | 0.4057 (worst of 10) | 0.3756 (worst of 10) | 0.391 (worst of 10) |
+| dnl | at most 0.75 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3865 (worst of 10) |
+| inl | at most 1 | LSB | 0.6949 (worst of 10) | 0.7226 (worst of 10) | 0.6989 (worst of 10) | 0.6845 (worst of 10) |
+| dnl_stretch | at most 0.5 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3865 (worst of 10) |
 | preamp_gain | at least 8 | V/V |  | 9.03 |  |  |
 | preamp_bandwidth | at least 150 | MHz |  | 154.5 |  |  |
 | comparator_regeneration | at most 1.5 | ns | 1.037 | 1.238 | 1.481 | 0.8324 |
 | comparator_kickback | at most 20 | mV | 3.915 | 5.705 | 7.508 | 2.574 |
 | comparator_dr11 | at most 0 | decisions | 0 | 0 | 0 | 0 |
 | comparator_cm | at most 0 | decisions | 0 | 0 | 0 | 0 |
-| th_settling | at most 2.5 | mV | 0.3167 | 0.6359 | 0.4372 | 0.3121 |
-| th_pedestal | at most 3 | mV | 0.3566 | 1.909 | 2.061 | 2.19 |
-| th_pedestal_spread | at most 1.25 | mV | 0.6888 | 1.132 | 0.9477 | 0.7817 |
-| th_on_resistance | at most 150 | ohm | 88.25 | 117.6 | 124.3 | 61.85 |
-| th_track_delay | at least 0.5, at most 1 | ns | 0.7339 | 0.9551 | 0.9126 | 0.5753 |
-| th_phase_edge | at most 100 | ps | 62.24 | 78.67 | 73.29 | 57.51 |
-| th_phase_skew | at most 20 | ps | 5.018 | 6.815 | 13.08 | 4.126 |
-| ladder_recovery | at most 0.1 | LSB | 0.003991 | 0.009567 | 0.009671 | 0.001857 |
-| ladder_range_hold | at most 0.25 | LSB | 0.08598 | 0.1198 | 0.09669 | 0.02983 |
-| ladder_range_edge | at most 0.5 | ns | 0.2128 | 0.2534 | 0.2438 | 0.1783 |
-| ladder_break_before_make | at least 0 | ns | 0.1122 | 0.1423 | 0.1476 | 0.08405 |
+| th_settling | at most 2.5 | mV | 0.3115 | 0.6177 | 0.4192 | 0.3114 |
+| th_pedestal | at most 3 | mV | 0.898 | 1.420 | 1.983 | 2.629 |
+| th_pedestal_spread | at most 1.25 | mV | 0.8742 | 1.049 | 0.878 | 1.232 |
+| th_on_resistance | at most 150 | ohm | 84.0 | 115.6 | 124.1 | 48.6 |
+| th_track_delay | at least 0.5, at most 1 | ns | 0.7246 | 0.9432 | 0.9028 | 0.5528 |
+| th_phase_edge | at most 100 | ps | 57.59 | 69.71 | 71.36 | 47.01 |
+| th_phase_skew | at most 20 | ps | 2.653 | 4.967 | 8.791 | 3.947 |
+| ladder_recovery | at most 0.1 | LSB | 0.003991 | 0.009551 | 0.009615 | 0.001857 |
+| ladder_range_hold | at most 0.25 | LSB | 0.08534 | 0.1210 | 0.09923 | 0.02822 |
+| ladder_range_edge | at most 0.5 | ns | 0.2132 | 0.2534 | 0.2437 | 0.1788 |
+| ladder_break_before_make | at least 0 | ns | 0.1129 | 0.1441 | 0.1486 | 0.08337 |
 
 The drawn array alone (`signoff run signoff/flash_preamp_array.toml`, same day) passes DRC and LVS
 and reaches 179.6 MHz at tt, 155.6 MHz at ss_hot and 213.9 MHz at ff_cold against its row of 150 MHz.
@@ -143,8 +146,11 @@ and runs the whole converter at the typical corner (the `convert` bench), printi
 codes and the power.
 
 `make test` runs the Icarus testbenches of the encoder, the range logic and the real-number model,
-the Python measurement tests and the d_cosim smoke tests, then `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`. CI (`.ci/run`) installs what the build uses and calls `make test`.
+the Python measurement tests and the d_cosim smoke tests, then `signoff run` on each configuration in
+`signoff/`. The three configurations run side by side, each writing its own log in `build/logs/`, so
+that one configuration's extraction, DRC or fault rebuild overlaps another's benches. When all three
+have finished, `make test` prints the three logs in turn and `signoff/pending`, and fails if any
+configuration failed. CI (`.ci/run`) installs what the build uses and calls `make test`.
 
 `make crossings` runs the block benches at the crossings of the ranges, outside CI, and writes
 `doc/crossings.md`.
@@ -170,22 +176,28 @@ library is relinked to export only its entry point, and the second d_cosim insta
 
 Each bench's decks at tt, rerun alone under ngspice from the folders of the `signoff run` of
 2026-12-21 (user CPU seconds; the preamplifier array extracted with its cascodes and clamps, the
-other blocks schematic):
+other blocks schematic), before and after the cuts of that day:
 
-| bench | runs in `signoff run` | CPU at tt |
-|---|---|---|
-| convert | 4 corners | 604 s with KLU |
-| linearity | 4 corners x 10 samples | 54 s a sample (32 s of it the comparator deck) |
-| preamp | ss_hot, and again under its fault | 82 s at ss_hot |
-| comparator | 4 corners | 12 s |
-| th | 4 corners | 84 s |
-| ladder | 4 corners | 96 s |
-| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 82 s there |
-| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 66 s |
+| bench | runs in `signoff run` | CPU at tt, before | CPU at tt, now | what changed |
+|---|---|---|---|---|
+| convert | 4 corners | 604 s | 307 s | trtol back to 7 under d_cosim (`set xtrtol=7`) |
+| linearity | 4 corners x 10 samples | 54 s a sample | 19 s a sample | comparator offsets by a binary search of 7 decisions instead of a 24-step ramp; sweep read every 0.32 LSB; KLU and no direct Newton attempt at the operating point |
+| preamp | ss_hot, and again under its fault | 82 s at ss_hot | 70 s at ss_hot | none |
+| comparator | 4 corners | 12 s | 9 s | none |
+| th | 4 corners | 84 s | 81 s | trtol 1 with a 200 ps step, for converged figures (`doc/failures/th-bench-time-step.md`) |
+| ladder | 4 corners | 96 s | 81 s | trtol 2 under d_cosim (`set xtrtol=2`) |
+| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 82 s there | 66 s there | none |
+| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 66 s | 28 s | KLU and no direct Newton attempt at the operating point |
 
-`signoff` also runs Magic's extraction once in each configuration that simulates the array, about
-100 s. In the analog configuration's run the DRC, LVS and extraction checks took 127, 99 and 99 s,
-its bench 233 s and its fault 102 s. The whole `signoff run signoff/flash_adc.toml` took 119
-CPU-minutes and 22 minutes on 8 cores. CI (`.ci/run` on a clean clone of commit 9a6266c, 2026-12-21)
-took 2,152 s, about 36 minutes, and 145 CPU-minutes on 8 cores; before the cascodes and clamps it took
-1,710 s and 115 CPU-minutes.
+The columns were taken on different days' loads of the same machine, and a deck's CPU moves by 10 to
+20 % with the load, so only the changed benches are compared. Each change was checked against the
+figures of the run before it: codes and power of convert within 0.01 %, every ladder figure within
+0.003 LSB or 2 ps, the array's to six digits, and each comparator offset within the 1.25 mV half step
+of the old ramp (DNL and INL within 0.016 LSB). The th figures moved on purpose and are explained in
+its note.
+
+`signoff` runs its own Magic extraction of the array, about 90 s, in every configuration that holds its
+layout and in each fault run of one, to check the given netlist against it. It takes no prebuilt
+extraction, so sharing one between the configurations is not possible, and `make` extracts once more
+for the reduced netlist (and again in the fault of `flash_adc`, whose patch moves a drain in the drawn
+array).
