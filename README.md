@@ -174,30 +174,51 @@ library is relinked to export only its entry point, and the second d_cosim insta
 
 ## CPU time
 
-Each bench's decks at tt, rerun alone under ngspice from the folders of the `signoff run` of
-2026-12-21 (user CPU seconds; the preamplifier array extracted with its cascodes and clamps, the
-other blocks schematic), before and after the cuts of that day:
+The whole CI (`.ci/run` on a clean clone) was run held to two cores, `taskset -c 0,1 .ci/run`, on
+2026-12-21, once for commit e4bdf70 and once for commit 139c3b2, which carries the cuts below, on an
+otherwise idle machine:
 
-| bench | runs in `signoff run` | CPU at tt, before | CPU at tt, now | what changed |
-|---|---|---|---|---|
-| convert | 4 corners | 604 s | 307 s | trtol back to 7 under d_cosim (`set xtrtol=7`) |
-| linearity | 4 corners x 10 samples | 54 s a sample | 19 s a sample | comparator offsets by a binary search of 7 decisions instead of a 24-step ramp; sweep read every 0.32 LSB; KLU and no direct Newton attempt at the operating point |
-| preamp | ss_hot, and again under its fault | 82 s at ss_hot | 70 s at ss_hot | none |
-| comparator | 4 corners | 12 s | 9 s | none |
-| th | 4 corners | 84 s | 81 s | trtol 1 with a 200 ps step, for converged figures (`doc/failures/th-bench-time-step.md`) |
-| ladder | 4 corners | 96 s | 81 s | trtol 2 under d_cosim (`set xtrtol=2`) |
-| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | 82 s there | 66 s there | none |
-| array of `flash_preamp_array` | tt, ss_hot, ff_cold | 66 s | 28 s | KLU and no direct Newton attempt at the operating point |
+| run | wall time | CPU |
+|---|---|---|
+| e4bdf70, two cores, configurations one after another | 2,781 s (46 min) | 81.5 CPU-minutes |
+| 139c3b2, two cores, configurations side by side | 1,957 s (33 min) | 59.2 CPU-minutes |
 
-The columns were taken on different days' loads of the same machine, and a deck's CPU moves by 10 to
-20 % with the load, so only the changed benches are compared. Each change was checked against the
-figures of the run before it: codes and power of convert within 0.01 %, every ladder figure within
-0.003 LSB or 2 ps, the array's to six digits, and each comparator offset within the 1.25 mV half step
-of the old ramp (DNL and INL within 0.016 LSB). The th figures moved on purpose and are explained in
-its note.
+The same two-core run of e4bdf70 had taken 114 minutes and 206 CPU-minutes on the machine where CI ran
+before, about 2.5 times its cost here, and at that rate the two-core CI of 139c3b2 would take about 80
+minutes there. The model's bench (budgeted at 40 CPU-minutes in those conditions, 20 runs of 2) and the
+logic and flow (5) would add about 22 minutes on two cores, which leaves almost no room under the
+100-minute bar, so each must be timed alone before it joins CI and come in at or under its budget.
+
+Each bench, as the mean time of its run folders in the two-core runs (deck written to last file
+written, so a run that shared the cores with another configuration counts its waiting too), and its
+decks at tt rerun alone under ngspice, two at a time on the idle machine (user CPU seconds; the
+preamplifier array extracted, the other blocks schematic):
+
+| bench | runs in `signoff run` | two-core CI, e4bdf70 | two-core CI, 139c3b2 | alone at tt, 139c3b2 | what changed |
+|---|---|---|---|---|---|
+| convert | 4 corners | 474 s | 331 s | 250 s | trtol back to 7 under d_cosim (`set xtrtol=7`) |
+| linearity | 4 corners x 10 samples | 34.9 s | 21.0 s | 13.3 s | comparator offsets by a binary search of 7 decisions in place of a 24-step ramp; sweep read every 0.32 LSB; KLU and no direct Newton attempt at the operating point |
+| ladder | 4 corners | 70.0 s | 62.3 s | 58.6 s | trtol 2 under d_cosim (`set xtrtol=2`) |
+| th | 4 corners | 48.9 s | 58.6 s | 57.0 s | trtol 1 with a 200 ps step, for converged figures (`doc/failures/th-bench-time-step.md`) |
+| comparator | 4 corners | 8.5 s | 8.8 s | 8.3 s | none |
+| preamp | ss_hot, and again under its fault | 54.7 s | 63.2 s | 66.5 s | none |
+| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | | | 60.8 s | none |
+| array of `flash_preamp_array` | tt, ss_hot, ff_cold | | | 24.7 s | KLU and no direct Newton attempt at the operating point |
+
+In the two-core run of 139c3b2 the checks of `flash_adc` took 1,606 s for its rows and 226 s for its
+fault, `flash_adc_crossing` 369 s, and `flash_preamp_array` 366 s for DRC, 262 s for LVS, 254 s for
+the extraction, 422 s for its bench and 183 s for its fault, all while sharing the two cores.
+
+Every figure of the run before the cuts was compared with the run after them. Codes and power of
+convert moved by at most 0.01 %, every ladder figure by at most 0.003 LSB or 2 ps, and the array's
+figures not at all. The comparator offsets moved within the 1.25 mV half step of the old ramp, so DNL
+and INL moved by at most 0.021 LSB in any sample and the worst of each corner by at most 0.012 LSB. The
+th figures moved on purpose and are explained in its note.
 
 `signoff` runs its own Magic extraction of the array, about 90 s, in every configuration that holds its
 layout and in each fault run of one, to check the given netlist against it. It takes no prebuilt
 extraction, so sharing one between the configurations is not possible, and `make` extracts once more
 for the reduced netlist (and again in the fault of `flash_adc`, whose patch moves a drain in the drawn
-array).
+array). Each fault reruns only its own row: the one of `flash_adc` the preamp bench at ss_hot, after
+`make layout` has redrawn the array and extracted it again, and the one of `flash_preamp_array` LVS,
+after the layout script has redrawn the array.
