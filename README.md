@@ -63,10 +63,10 @@ specification's, the rest are the project's own rows on the block benches, each 
 the design review. Every transistor row is met on the extracted array. The cascodes and output clamps
 of the preamplifier took the bandwidth at ss_hot from 113.7 to 154.5 MHz and the T/H's held error after
 a full-scale step from 3.2 to 5.5 mV down to 0.31 to 0.62 mV (`doc/failures/array-output-wiring.md`,
-`doc/failures/preamp-output-collapse.md`). The T/H figures are those of a run at trtol 1, which agree
-with a 10 ps step. The bench's earlier step moved its pedestal by up to 0.5 mV either way, and at
-ff_cold the pedestal spread now reads 1.232 mV against its limit of 1.25 mV
-(`doc/failures/th-bench-time-step.md`).
+`doc/failures/preamp-output-collapse.md`). The T/H figures come from its bench at trtol 1, which
+agrees with runs at a 3 to 10 ps step within 0.03 mV and 1 ps. The bench's earlier setting moved its
+pedestal by up to 0.5 mV either way, and at ff_cold the pedestal spread now reads 1.232 mV against its
+limit of 1.25 mV (`doc/failures/th-bench-time-step.md`).
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -175,19 +175,22 @@ library is relinked to export only its entry point, and the second d_cosim insta
 ## CPU time
 
 The whole CI (`.ci/run` on a clean clone) was run held to two cores, `taskset -c 0,1 .ci/run`, on
-2026-12-21, once for commit e4bdf70 and once for commit 139c3b2, which carries the cuts below, on an
-otherwise idle machine:
+2026-12-21, once for commit e4bdf70 and once for commit 139c3b2, which carries the cuts below, and once
+on 8 cores, on an otherwise idle machine. All three ended with exit 0 and the same verdicts, and the two
+runs after the cuts gave the same values.csv:
 
 | run | wall time | CPU |
 |---|---|---|
 | e4bdf70, two cores, configurations one after another | 2,781 s (46 min) | 81.5 CPU-minutes |
 | 139c3b2, two cores, configurations side by side | 1,957 s (33 min) | 59.2 CPU-minutes |
+| 3a042fa (the same code), 8 cores, configurations side by side | 864 s (14 min) | 62.7 CPU-minutes |
 
 The same two-core run of e4bdf70 had taken 114 minutes and 206 CPU-minutes on the machine where CI ran
-before, about 2.5 times its cost here, and at that rate the two-core CI of 139c3b2 would take about 80
-minutes there. The model's bench (budgeted at 40 CPU-minutes in those conditions, 20 runs of 2) and the
-logic and flow (5) would add about 22 minutes on two cores, which leaves almost no room under the
-100-minute bar, so each must be timed alone before it joins CI and come in at or under its budget.
+before (and 49 minutes and 213 CPU-minutes on 8 cores), about 2.5 times its cost here. At that rate
+the two-core CI of 139c3b2 would take about 80 minutes there. The model's bench (budgeted at 40
+CPU-minutes in those conditions, 20 runs of 2) and the logic and flow (5) would add about 22 minutes on
+two cores, which leaves almost no room under the 100-minute bar, so each must be timed alone before it
+joins CI and come in at or under its budget.
 
 Each bench, as the mean time of its run folders in the two-core runs (deck written to last file
 written, so a run that shared the cores with another configuration counts its waiting too), and its

@@ -20,7 +20,7 @@ The figures did not move one way: at tt the pedestal read 0.5 mV low, at ss_hot 
 
 The bench now runs with trtol 1 and a largest step of 200 ps. Steps of 50, 100 and 200 ps then agree with
 the 10 ps run within 0.03 mV and 1 ps at both corners, and the run took 10 to 20 % more CPU than before.
-At ss_cold the bench agrees with a 10 ps run within 0.02 mV and 0.2 ps. At ff_cold, where the phase edges
+At ss_cold the bench agrees with a 10 ps run within 0.03 mV and 0.3 ps. At ff_cold, where the phase edges
 are 47 ps, a 10 ps step at trtol 7 is not enough, so we compared with 3 ps:
 
 | ff_cold | pedestal_mv | pedestal_spread_mv | phi_edge_ps | phi_skew_ps |
