@@ -159,7 +159,7 @@ def search_offsets(levels, decisions):
     the levels it saw.
     """
     table = numpy.asarray(decisions)
-    if table.ndim != 2:
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 1:
         raise ValueError(f"decisions must have one row a decision and one column a comparator, got shape {table.shape}")
     if not numpy.isin(table, (0, 1)).all():
         raise ValueError("decisions must be 0 or 1")

@@ -201,7 +201,8 @@ class SearchOffsetTest(unittest.TestCase):
         repeated = numpy.array([0, 1, 2, 2, 4, 5]) * 1.0
         for bad_levels, bad_decisions in ((levels[:5], good), (levels, good * 2), (levels, good[:, 0]),
                                           (None, good), ([numpy.nan] * 6, good), (repeated, good),
-                                          (numpy.ones((6, 2)), good), (["a"] * 6, good)):
+                                          (numpy.ones((6, 2)), good), (["a"] * 6, good),
+                                          ([], numpy.zeros((0, 1))), (levels, numpy.zeros((6, 0)))):
             with self.subTest(levels=bad_levels), self.assertRaises(ValueError):
                 transitions.search_offsets(bad_levels, bad_decisions)
 
