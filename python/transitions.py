@@ -6,23 +6,6 @@ CODES = COMPARATORS + 1
 CENTRE = 16
 
 
-def vector(name, values, finite=True):
-    """A one-dimensional float array, or a ValueError that names it; finite=False lets NaN through."""
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a numeric vector: {error}") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if finite and not numpy.all(numpy.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def numeric(name, values):
     """A float array of any shape, or a ValueError that names it."""
     if values is None:
@@ -31,6 +14,18 @@ def numeric(name, values):
         return numpy.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not a numeric array: {error}") from None
+
+
+def vector(name, values, finite=True):
+    """A one-dimensional float array, or a ValueError that names it; finite=False lets NaN through."""
+    array = numeric(name, values)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if finite and not numpy.all(numpy.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
 
 
 def _levels(levels):
