@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_GDS := build/layout/flash_preamp_array.gds
 ARRAY_NETLIST := build/extracted/flash_preamp_array_reduced.spice
 
-.PHONY: all convert cosim crossings layout layout-plot test test-unit signoff test-rtl test-python test-cosim clean
+.PHONY: all convert cosim crossings layout layout-plot logic flow test test-unit signoff test-rtl test-python test-cosim clean
 
 # Main job: the whole converter at the typical corner
 all: convert
@@ -103,6 +103,10 @@ $(COSIM_DIR)/%_cosim.so: rtl/%_cosim.v rtl/%.sv $(COSIM_SHIM) $(COSIM_DIR)/cosim
 	cd $(COSIM_DIR)/$*_cosim_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a \
 	    -pthread -lpthread -Wl,--version-script=../cosim.map -o ../$*_cosim.so
 	test "$$(nm -D --defined-only $@ | grep -c ' T ')" = 1
+
+# Logic bench and reset test around the real-number model; logs in build/logic
+logic:
+	python3 benches/logic.py
 
 # Icarus testbench
 test-rtl:
