@@ -108,6 +108,10 @@ $(COSIM_DIR)/%_cosim.so: rtl/%_cosim.v rtl/%.sv $(COSIM_SHIM) $(COSIM_DIR)/cosim
 logic:
 	python3 benches/logic.py
 
+# Stock ORFS run of the encoder and range logic to detailed route, on two threads; products in build/flow
+flow:
+	python3 flow/run.py
+
 # Icarus testbench
 test-rtl:
 	mkdir -p $(RTL_DIR)
