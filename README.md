@@ -110,6 +110,14 @@ under `make test-rtl`, where it matches the ideal transfer with ideal parameters
 its parameters from the blocks yet, so there is no SNDR figure. `python/spectrum.py` and
 `python/code_levels.py` hold the FFT and transition-level measurements that its bench will use.
 
+The encoder and range logic have a self-checking bench around the model and a reset test, both in
+Icarus, and go through the stock OpenROAD flow on sky130_fd_sc_hd (`doc/logic.md`). In runs of both
+benches alone with `signoff sim` on 2026-12-21 (commit ae97302), the bench found 0 mismatches in 252
+checks and the reset test no unknown output bit over 100 release phases. The routed and extracted block has 1.247 ns of
+setup slack at the slow corner, 0.206 ns of hold slack at the fast one, no route violation and 133
+cells. Its worst skew between adjacent ROM lines into a shared Gray bit is 148.6 ps, above the 0.1 ns
+that DR18 counts on, and stands in `signoff/pending`.
+
 The rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending`. The design review of the plan and what covers each finding is in
 `doc/design_review.rst`, and each failure met during the design has a short note in `doc/failures/`.
@@ -155,10 +163,14 @@ configuration failed. CI (`.ci/run`) installs what the build uses and calls `mak
 `make crossings` runs the block benches at the crossings of the ranges, outside CI, and writes
 `doc/crossings.md`.
 
+`make logic` runs the logic bench and the reset test, and `make flow` the OpenROAD flow of the encoder
+and range logic with its report, under `build/flow`.
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic (its
-sky130 device generators), Python 3 with NumPy and gdstk, the SKY130 PDK under `$PDK_ROOT`, and
+sky130 device generators), Python 3 with NumPy and gdstk, the SKY130 PDK under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, and
 `signoff`, the sign-off command installed on the machine. The layout picture needs KLayout's Python
 module (`$PYTHON_EXE`). `signoff run` judges the benches against the locked limits in
 `signoff/flash_adc.limits.toml` and ends with one verdict line. Only SIGNOFF PASS is signed off.
@@ -191,6 +203,8 @@ the two-core CI of 139c3b2 would take about 80 minutes there. The model's bench 
 CPU-minutes in those conditions, 20 runs of 2) and the logic and flow (5) would add about 22 minutes on
 two cores, which leaves almost no room under the 100-minute bar, so each must be timed alone before it
 joins CI and come in at or under its budget.
+The logic bench and the flow, timed alone with `signoff sim` on 2026-12-21 (commit ae97302), took 13.0
+and 65.5 CPU-s, about 2.6 CPU-minutes at twice that in CI against their budget of 5.
 
 Each bench, as the mean time of its run folders in the two-core runs (deck written to last file
 written, so a run that shared the cores with another configuration counts its waiting too), and its
