@@ -113,10 +113,10 @@ its parameters from the blocks yet, so there is no SNDR figure. `python/spectrum
 The encoder and range logic have a self-checking bench around the model and a reset test, both in
 Icarus, and go through the stock OpenROAD flow on sky130_fd_sc_hd (`doc/logic.md`). In runs of both
 benches alone with `signoff sim` on 2026-12-21 (commit ae97302), the bench found 0 mismatches in 252
-checks and the reset test no unknown output bit over 100 release phases. The routed and extracted block has 1.247 ns of
-setup slack at the slow corner, 0.206 ns of hold slack at the fast one, no route violation and 133
-cells. Its worst skew between adjacent ROM lines into a shared Gray bit is 148.6 ps, above the 0.1 ns
-that DR18 counts on, and stands in `signoff/pending`.
+checks and the reset test no unknown output bit over 100 release phases. The routed and extracted block
+has 1.247 ns of setup slack at the slow corner, 0.206 ns of hold slack at the fast one, no route
+violation and 133 cells. Its worst skew between adjacent ROM lines into a shared Gray bit is 148.6 ps,
+above the 0.1 ns that DR18 counts on, and stands in `signoff/pending`.
 
 The rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending`. The design review of the plan and what covers each finding is in
