@@ -25,10 +25,11 @@ SWEEP = "dec 5 1k 100g"
 COMPARATOR_INPUT_F = 15e-15
 
 # The hold nodes are tied to ideal sources through this resistor for the array's runs and let go
-# for the T/H's run. Its noise is under 1e-6 of the array's at either value.
+# for the T/H's run. At either value its own noise is under a millionth of the run's output noise.
 FORCED_OHM = 1e-3
 RELEASED_OHM = 1e12
 
+# decision transient, read until the latch nodes part by 50 times the input
 STEP_INPUT = 1e-4
 STEP_CEILING = 50 * STEP_INPUT
 RESET_FALL_NS = (0.2, 0.3)

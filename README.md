@@ -155,6 +155,8 @@ configuration failed. CI (`.ci/run`) installs what the build uses and calls `mak
 `make crossings` runs the block benches at the crossings of the ranges, outside CI, and writes
 `doc/crossings.md`.
 
+`make noise` runs the transition noise estimate of `doc/noise.md` at tt and ss_hot, outside CI.
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic (its
