@@ -166,6 +166,8 @@ configuration failed. CI (`.ci/run`) installs what the build uses and calls `mak
 `make logic` runs the logic bench and the reset test, and `make flow` the OpenROAD flow of the encoder
 and range logic with its report, under `build/flow`.
 
+`make noise` runs the transition noise estimate of `doc/noise.md` at tt and ss_hot, outside CI.
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Magic (its
