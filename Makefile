@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_GDS := build/layout/flash_preamp_array.gds
 ARRAY_NETLIST := build/extracted/flash_preamp_array_reduced.spice
 
-.PHONY: all convert cosim crossings layout layout-plot logic flow noise test test-unit signoff test-rtl test-python test-cosim clean
+.PHONY: all convert cosim crossings layout layout-plot logic flow model noise test test-unit signoff test-rtl test-python test-cosim clean
 
 # Main job: the whole converter at the typical corner
 all: convert
@@ -70,6 +70,10 @@ layout-plot: $(ARRAY_GDS)
 # Block benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: $(COSIM_LIBS) $(ARRAY_GDS) $(ARRAY_NETLIST)
 	python3 benches/crossings.py
+
+# Model bench at tt, its five mismatch samples (doc/model.md)
+model: $(ARRAY_NETLIST)
+	signoff sim signoff/flash_adc.toml model --corner tt --out build/sim/model
 
 # Transition noise estimate from .noise at tt and ss_hot, outside CI (doc/noise.md)
 noise: $(ARRAY_NETLIST)

@@ -77,19 +77,25 @@ def tail_probes(netlist):
 # the crossings gave the figures of a read every 0.16 LSB within 0.0002 LSB in 30 % less CPU. The
 # operating point skips its direct Newton attempt, which fails here and ends in gmin stepping, and KLU
 # solves the matrix. Together they took the deck from 11.0 to 7.7 CPU-s with the outputs within 0.3 uV.
+def sweep_circuit(env, title, sweep_ns=SWEEP_NS):
+    """Ladder, bias and array driven from ideal hold nodes by a ramp of vd from -span to span."""
+    stop = RAMP_START_NS + sweep_ns
+    return [title, f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+            "vdda vdda 0 {vdd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7", "vrange range 0 0",
+            "ibias vdda ibias 20u", "vcm vcm 0 0.9", "vspan span 0 0",
+            f"vramp ramp 0 pwl(0 -1 {RAMP_START_NS}n -1 {stop}n 1)", "bd vd 0 v = v(ramp) * v(span)",
+            "bp holdp 0 v = v(vcm) + v(vd) / 2", "bn holdn 0 v = v(vcm) - v(vd) / 2",
+            f"xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder",
+            "xbias ibias vbn vbp vbc vdda 0 flash_bias",
+            f"xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array"]
+
+
 def sweep_deck(env):
     stop = RAMP_START_NS + SWEEP_NS
     probes = " ".join(f"v(op{j}) v(on{j})" for j in OUTPUTS)
     tails, saturation = tail_probes(env["SIGNOFF_NETLIST"])
-    lines = ["linearity sweep, both ranges", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
-             "vdda vdda 0 {vdd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7", "vrange range 0 0",
-             "ibias vdda ibias 20u", "vcm vcm 0 0.9", "vspan span 0 0",
-             f"vramp ramp 0 pwl(0 -1 {RAMP_START_NS}n -1 {stop}n 1)", "bd vd 0 v = v(ramp) * v(span)",
-             "bp holdp 0 v = v(vcm) + v(vd) / 2", "bn holdn 0 v = v(vcm) - v(vd) / 2",
-             f"xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder",
-             "xbias ibias vbn vbp vbc vdda 0 flash_bias",
-             f"xarr holdp holdn {slot_ports('rp')} {slot_ports('rn')} {output_ports()} range vbn vbp vdda 0 flash_preamp_array",
-             ".control", "set num_threads=1", "option noopiter", "option klu", f"save vd {probes} {tails} {saturation}"]
+    lines = sweep_circuit(env, "linearity sweep, both ranges")
+    lines += [".control", "set num_threads=1", "option noopiter", "option klu", f"save vd {probes} {tails} {saturation}"]
     for name, range_pin in (("narrow", 0), ("wide", 1)):
         lines += [f"alter vrange dc = {range_pin * float(env['SIGNOFF_VDD'])}",
                   f"alter vspan dc = {19 * LSB[name]:.5f}",

@@ -277,14 +277,10 @@ module flash_adc_model (
 
     // Preamplifiers
 
+    // Each output saturates as a tanh toward its swing, with the gain A at its crossing
     task automatic update_drive(input real held);
-        real x;
-        for (int k = 0; k < SLOTS; k++) begin
-            x = preamp_gain[k] * (held - reference[k] - preamp_offset[k]);
-            if (x > preamp_swing[k]) x = preamp_swing[k];
-            if (x < -preamp_swing[k]) x = -preamp_swing[k];
-            drive[k] = x;
-        end
+        for (int k = 0; k < SLOTS; k++)
+            drive[k] = preamp_swing[k] * $tanh(preamp_gain[k] * (held - reference[k] - preamp_offset[k]) / preamp_swing[k]);
     endtask
 
     // Averaging network

@@ -190,5 +190,36 @@ class GarbledRecordTest(unittest.TestCase):
                 spectrum.measure(good, cycles)
 
 
+class ShortRecordTest(unittest.TestCase):
+
+    def test_1024_points(self):
+        # 23 MHz is 235.52 cycles and 49 MHz is 501.76 cycles of 1024 at 100 MS/s
+        self.assertEqual(spectrum.coherent_cycles(23e6, 100e6, 1024), 235)
+        self.assertEqual(spectrum.coherent_cycles(49e6, 100e6, 1024), 501)
+        self.assertAlmostEqual(spectrum.coherent_frequency(235, 100e6, 1024), 22.94921875e6, places=3)
+        self.assertEqual(spectrum.folded_bin(501, 2, 1024), 1024 - 1002)
+
+        samples = numpy.arange(1024)
+        record = numpy.clip(numpy.floor(FULL_SCALE * numpy.sin(2 * numpy.pi * 235 * samples / 1024 + 0.3) + FULL_SCALE), 0, 31)
+        result = spectrum.measure(record, 235)
+        self.assertAlmostEqual(result["sndr_db"], IDEAL_SNDR, delta=0.5)
+
+        # a spur 40 dB down in a 1024-point record
+        values = 15.5 + 15.0 * numpy.sin(2 * numpy.pi * 501 * samples / 1024 + 0.3)
+        values += 0.15 * numpy.sin(2 * numpy.pi * 22 * samples / 1024 + 1.1)
+        self.assertAlmostEqual(spectrum.measure(values, 501)["sfdr_dbc"], 40.0, delta=0.01)
+
+    def test_bad_lengths_raise(self):
+        for points in (1000, 32, 0, -1024, 1024.0, True, None):
+            with self.subTest(points=points), self.assertRaises(ValueError):
+                spectrum.coherent_cycles(23e6, 100e6, points)
+        record = quantize(sine(FULL_SCALE, CYCLES_23M))[:1000]
+        with self.assertRaises(ValueError):
+            spectrum.measure(record, 235)
+        # cycles that fit 4096 points but not 1024
+        with self.assertRaises(ValueError):
+            spectrum.measure(quantize(sine(FULL_SCALE, CYCLES_23M))[:1024], 943)
+
+
 if __name__ == "__main__":
     unittest.main()

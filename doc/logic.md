@@ -31,9 +31,10 @@ the testbench's own stimulus and follows the rules of README "Range changes":
   whatever the pin says, because range_q was still held in reset at the track edge before it.
 
 Every input is (4m + 2) × 3.125 mV for an integer m, which is half an LSB from the nearest ideal
-transition in the 0.4 Vpp range and a quarter of an LSB in the 0.8 Vpp range. The model pulls its end
-transitions in by at most 0.093 LSB (`doc/model.md`), so every code is exact and the bench accepts only
-the exact code. Apart from the staircases and the inputs beyond their ends, each input is drawn (with a fixed seed) so that its code is not
+transition in the 0.4 Vpp range and a quarter of an LSB in the 0.8 Vpp range. In `make test-rtl` the
+ideal model's transitions lie within 1/16 LSB of their ideal levels in the 0.4 Vpp range and within 3/16
+LSB in the 0.8 Vpp range (`doc/model.md`), so every code is exact and the bench accepts only the exact
+code. Apart from the staircases and the inputs beyond their ends, each input is drawn (with a fixed seed) so that its code is not
 0, differs between the two ranges, and differs from both codes of the sample before. A code that slips
 by one LSB, comes a cycle early or late, is converted in the wrong range or is shown while the register
 should still be in reset is then always a mismatch. The bench ends with `$fatal` if two expected codes

@@ -20,7 +20,8 @@ a = 2j, clipped to 0 to 64, in the 0.8 Vpp range. Its reference is tap(a) − ta
 changes, at the start of a track phase, every reference moves from its old value to the new one with the
 time constant `ladder_tau`, and R1/R0 changes at once.
 
-Each preamplifier is a Norton source A·(v_held − reference − offset), clipped to ±swing, into its node.
+Each preamplifier is a Norton source S·tanh(A·(v_held − reference − offset)/S) into its node, so A is its
+gain at its own crossing and S the swing that it saturates toward.
 Conductances are in units of 1/R0, so a node has conductance 1 and capacitance 1/(2π·bandwidth). The
 averaging network is solved as it is drawn: every node has R1 to each neighbour, and the link from op to on
 at each end slot looks like a neighbour at −v, so an end node sees 1/r to its inner neighbour and 2/r to
@@ -72,8 +73,8 @@ missing element stops the run with `$fatal`. `tests/cases/model_ideal.params` is
 | noise_estimate | | V rms | input-referred transition noise, an estimate from .noise | 0 |
 | seed | | | seed of the noise draws | 1 |
 
-The swing of 1.0 V is an estimate from the output clamp, which holds one output near 0.8 V, and vdda, which
-bounds the other. It has not been measured on the array yet.
+In the ideal file the swing of 1.0 V is an estimate from the output clamp, which holds one output near
+0.8 V, and vdda, which bounds the other. The model bench measures it on the array (below).
 
 ## Testbench
 
@@ -89,25 +90,83 @@ ideal level at 1/8 LSB resolution. Any failure or unknown output after reset end
     iverilog -g2012 -Wall -o build/rtl/flash_adc_model_tb tb/flash_adc_model_tb.sv rtl/flash_adc_model.sv rtl/flash_encoder.sv rtl/flash_range.sv
     vvp -n build/rtl/flash_adc_model_tb +params=tests/cases/model_ideal.params
 
-| figure, ideal parameters | value |
+| figure, ideal parameters (make test-rtl, 2026-12-21) | value |
 |---|---|
 | checks | 612 |
 | failures | 0 |
-| transition_error_narrow_lsb | 0.1256 |
+| transition_error_narrow_lsb | 0.0006 |
 | transition_error_wide_lsb | 0.1256 |
-| CPU (vvp) | 13 s, about 22 ms a clock cycle |
+| CPU (vvp) | 10 s, about 17 ms a clock cycle |
 
-The transitions that move are the outer ones, pulled inward by the ends of the network. A bisection at
-1/65536 LSB in a scratch bench put transitions 1 and 31 at 0.067 LSB in the 0.4 Vpp range and 0.093 LSB in
-the 0.8 Vpp range from their ideal levels, and transition 2 at 0.038 and 0.026 LSB. A DC solve of the same
-network in a scratch NumPy script gives the same four figures. About 70 % of the CPU is the hold phase, and a
-`hold_step` of 0.1 ns cut the ramps alone from 12 s to 8 s.
+The bracket is read at 1/8 LSB, so these figures only show that no transition of the ideal converter moves
+by half a step. With a hard clip in place of the tanh, a bisection in a scratch bench had put transitions 1
+and 31 at 0.067 LSB (0.4 Vpp) and 0.093 LSB (0.8 Vpp) from their ideal levels, pulled inward by the ends of
+the network. That bisection was not repeated for the tanh.
+
+## Parameters from the blocks
+
+The `model` bench (`benches/model.py`) runs at every corner and mismatch sample of its rows. It simulates
+the blocks through the sample's own header and netlist, writes a parameter file, runs the model on it in
+Icarus and prints the figures below. Every figure it prints comes from the model with this corner's and
+sample's parameters, with the preamplifier array extracted from its layout and the other blocks from their
+schematics.
+
+| run | what it gives |
+|---|---|
+| array sweep | the linearity sweep's circuit (ladder, bias and array from ideal hold nodes) in the 0.4 Vpp range over ±28 LSB at the same ramp slope, read every 0.32 LSB: all 43 slot outputs (the dummies' inside the array) and the 63 inner taps |
+| array AC | every slot balanced at 0.9 V on ideal references, with AC on the even and then the odd slots' ref_p, at 1 MHz and 200 MHz, and once more in the 0.8 Vpp range |
+| comparators | linearity's binary-search deck at the mean common mode of the 31 outputs at their own crossings |
+| noise | the estimate of `doc/noise.md` on the corner's models with mismatch off, whose input-referred total enters the model as `noise_estimate` |
+| T/H | T/H, clock, ladder, bias and array at three level pairs, each from its own operating point in track: AC at 100 MHz, then a 7.5 ns transient through one sampling edge |
+
+The sweep uses the same instances in the same order as the linearity bench, so the two see the same
+mismatch draw. At tt sample 1 its transitions matched linearity's within 0.002 LSB.
+
+The array's parameters come from the network equation itself. A slot's drive is what the network needs
+at its node to hold the measured outputs, drive = v + L·v/r, and a tanh fit to each slot's drive against
+its own input gives its offset, gain and swing (`python/model_fit.py`). An end dummy saturates
+unequally on its two sides, and where its window holds only one side the fit would trade swing against
+gain without end, so the swing is held to at most twice the largest drive seen. Those dummies' crossings
+lie outside the input range, where only their saturated side acts. A slot whose reference is not
+excited in the AC run has no drive, so its node equation gives r from its neighbours, and at 200 MHz the
+same equation with the drive of the low-frequency run gives each node's time constant, which the model
+takes as its single-pole bandwidth. The tap errors are the measured taps less their ideal levels.
+
+At each T/H level pair the AC response from the source to each hold node gives the tracking time constant
+of that node's level, and the pedestal is the hold node's move from the sampling edge to 4.5 ns after it.
+The two nodes take complementary levels, so the three pairs give five levels from 0.65 to 1.15 V. t_d is
+read from the same transient. A level that followed another in one run read 0.2 to 0.7 mV apart from
+these, because the preamplifier outputs still move after the sampling edge and pull the floating hold
+node through their input Cgd. The model has no such memory.
+
+The model then runs three records side by side: coherent sines at 22.95 MHz (235 cycles) and 48.93 MHz
+(501 cycles) in 1,024 samples, both at −0.5 dBFS in the 0.4 Vpp range, and a staircase of 161 levels
+over ±17 LSB. At each decision of the staircase the testbench reads the held differential and each
+comparator's input without noise, and the transitions are where those inputs cross zero. The
+transistors' transitions come from the same sample's sweep with the same comparator offsets, as in the
+linearity bench. Both leave the T/H out, since the sweep drives the array from ideal hold nodes and the
+staircase is read against the held value.
+
+| figure | meaning |
+|---|---|
+| sndr_db, sfdr_23m_dbc | SNDR and SFDR of the 23 MHz record |
+| sndr_nyquist_db, sfdr_dbc | SNDR and SFDR of the record near Nyquist |
+| transition_error_lsb, transition_error_max_lsb | mean and largest difference between the model's and the transistors' 31 transitions |
+| r1_r0_narrow, r1_r0_wide | R1 over the node resistance in each range |
+| preamp_offset_sigma_mv, preamp_gain_min, preamp_node_bandwidth_min_mhz, preamp_fit_rms_mv | the 43 slots' parameters and the worst rms residual of their tanh fits |
+| comparator_offset_sigma_mv | the 31 comparator offsets |
+| th_tau_max_ps, th_pedestal_spread_mv, td_ns | the T/H table and t_d |
+
+A record of 1,024 samples stands in for 4,096 because it agreed within 0.2 dB. At tt sample 1 the
+4,096-point records gave SNDR 30.095 and 30.408 dB and SFDR 41.20 and 38.78 dBc against 30.099,
+30.403, 41.04 and 38.83 from 1,024 points, in a quarter of the time. A hold step of 0.1 ns gave the same
+1,024 codes as 0.05 and 0.025 ns there, and 0.2 ns changed one code.
 
 ## Limits of the model
 
 The model is differential only. The output common mode, the comparator's common-mode window, kickback and
-regeneration time are not in it, and a comparator never goes metastable. The preamplifier clips hard
-instead of following a tanh, R0 is the same in every slot, and every averaging link has the same ratio.
+regeneration time are not in it, and a comparator never goes metastable. Every node has the same
+conductance and every averaging link the same ratio, and a preamplifier's tanh is symmetric.
 The ladder moves only after a range change, so its disturbance by a full-scale step is not modelled. The
 noise draw uses the slot's own gain to refer it to the comparator, which holds in the middle of the array
 and less so at its ends.

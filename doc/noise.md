@@ -104,8 +104,11 @@ The array's part dominates. Integrated flat to 100 GHz instead of through the wi
 154.7 uV at transition 16 at tt and 196.6 uV at ss_hot. Even so, the transition noise is under 0.02 LSB,
 well below the 0.17 LSB of offset that the architecture budgets for each transition.
 
-The real-number model's `noise_estimate` parameter (`doc/model.md`) is meant to take `noise_input_uv`,
-which it does not yet.
+The model bench (`doc/model.md`) runs the same estimate in each of its runs, at every corner, on the
+corner's models with mismatch off, and passes `noise_input_uv` to the real-number model as its
+`noise_estimate`. It prints `noise_input_uv` and `noise_lsb` with its own figures. With mismatch on, a
+sample's comparator offset of several mV swamps the 0.1 mV decision from which the window is read, so
+the estimate is of the nominal circuit.
 
 The estimate at one corner costs about 9.5 CPU-seconds alone at tt (8.7 s user and 0.8 s system for
 `python3 benches/noise.py` on the run's own header and netlist, the Python included), 80 % of it in the
@@ -119,5 +122,5 @@ array's deck. A `signoff sim` run adds signoff's own extraction of the array, ab
 - The comparator's latch devices while they regenerate. Their noise is divided by the gain of the
   integration, about 4 at tt and 5 at ss_hot.
 - The comparators on the array's outputs, which are 15 fF capacitors here.
-- Mismatch, the corners other than tt and ss_hot, and the 0.8 Vpp range.
+- Mismatch and the 0.8 Vpp range. `make noise` runs tt and ss_hot, and the model bench every corner.
 - Noise on the supplies, the references and the clock.
