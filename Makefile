@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_GDS := build/layout/flash_preamp_array.gds
 ARRAY_NETLIST := build/extracted/flash_preamp_array_reduced.spice
 
-.PHONY: all convert cosim crossings layout layout-plot logic flow model noise test test-unit signoff test-rtl test-python test-cosim clean
+.PHONY: all convert cosim crossings layout layout-plot logic flow model noise plots test test-unit signoff test-rtl test-python test-cosim clean
 
 # Main job: the whole converter at the typical corner
 all: convert
@@ -70,6 +70,12 @@ layout-plot: $(ARRAY_GDS)
 # Block benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: $(COSIM_LIBS) $(ARRAY_GDS) $(ARRAY_NETLIST)
 	python3 benches/crossings.py
+
+# Datasheet plots from the run folders of the last signoff run of flash_adc; RUN names that run, for
+# example make plots RUN="signoff run of 1a2b3c4, 2026-12-22" (needs matplotlib)
+plots:
+	@test -n "$(RUN)" || { echo 'make plots needs RUN="the run that made build/signoff/flash_adc"'; exit 1; }
+	python3 python/plots.py --run build/signoff/flash_adc --label "$(RUN)"
 
 # Model bench at tt, its five mismatch samples (doc/model.md)
 model: $(ARRAY_NETLIST)

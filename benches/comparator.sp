@@ -230,6 +230,7 @@ end
 if failed = 0
   let kick_mv = vecmax(deviation) * 1e3
   let supply_ua = -(ia + id) * 1e6
+  let supply_vdda_ua = -ia * 1e6
   let cm_errors = wrong[0] + wrong[1]
   let cm_errors_125 = wrong[0]
   let cm_errors_160 = wrong[1]
@@ -255,6 +256,7 @@ if failed = 0
   echo "cm_errors_160 = $&cm_errors_160"
   echo "kickback_mv = $&kick_mv"
   echo "supply_ua = $&supply_ua"
+  echo "supply_vdda_ua = $&supply_vdda_ua"
   echo "dr11_errors = $&dr11_errors"
   echo "dr11_errors_125 = $&dr11_errors_125"
   echo "dr11_errors_160 = $&dr11_errors_160"

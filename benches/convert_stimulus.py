@@ -211,6 +211,16 @@ meas tran irefn avg i(vrefn) from=20n to={stop:g}n
 meas tran ibiassup avg i(vbiassup) from=20n to={stop:g}n
 let power = -(idda * supply_a + iddd * supply_d + irefp * 1.1 + irefn * 0.7 + ibiassup * supply_a) * 1000
 echo power_mw = $&power
+
+* power by supply
+let power_vdda = -idda * supply_a * 1000
+let power_vddd = -iddd * supply_d * 1000
+let power_ladder = -(irefp * 1.1 + irefn * 0.7) * 1000
+let power_bias = -ibiassup * supply_a * 1000
+echo power_vdda_mw = $&power_vdda
+echo power_vddd_mw = $&power_vddd
+echo power_ladder_mw = $&power_ladder
+echo power_bias_mw = $&power_bias
 wrdata codes.txt code4 code3 code2 code1 code0 code_range
 .endc
 .end

@@ -34,9 +34,11 @@ RAMP_POINTS = 161
 HOLD_STEP = 0.1e-9
 TRACK_STEP = 0.25e-9
 
-# Reference recovery after a range change, a design figure and not a block run: the ladder's odd mode
-# with its lines (flash_ladder). Only range changes use it, and the records here have none.
-LADDER_TAU = 1e-9
+# Reference recovery after a range change: the odd mode of one pair of lines (ref_p against ref_n of
+# the slot that takes taps 24 and 40 in the 0.4 Vpp range) with the ladder and the array on it, read
+# from its impedance at LADDER_AC_HZ. Only range changes use it, and the records here have none.
+LADDER_SLOT = 13
+LADDER_AC_HZ = 100e6
 
 # The sweep runs 28 LSB each side, so that the dummies' crossings (21 LSB out) lie inside it with
 # room for their fits, at the linearity sweep's rate of 0.32 LSB a read and its ramp slope, which gave
@@ -100,6 +102,27 @@ def array_ac_deck(env):
               f"alter vrange dc = {env['SIGNOFF_VDD']}", AC_SWEEP, f"wrdata ac_wide.txt {differential}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ladder_ac_deck(env):
+    """Ladder, bias and array at mid-scale, with an AC current from one slot's ref_p into its ref_n."""
+    lines = linearity.sweep_circuit(env, "model ladder AC", linearity.SWEEP_NS)
+    lines += [f"iodd rp{LADDER_SLOT} rn{LADDER_SLOT} dc 0 ac 1",
+              ".control", "set num_threads=1", "option noopiter", f"save v(rp{LADDER_SLOT}) v(rn{LADDER_SLOT})",
+              f"ac lin 1 {LADDER_AC_HZ:g} {LADDER_AC_HZ:g}",
+              f"wrdata ladder_ac.txt v(rn{LADDER_SLOT},rp{LADDER_SLOT})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder_time_constant(folder):
+    """Time constant of Z = R / (1 + j w tau) between the two lines."""
+    frequency, impedance = read_complex(folder / "ladder_ac.txt", 1)
+    if not math.isclose(frequency[0], LADDER_AC_HZ, rel_tol=1e-6):
+        raise SystemExit(f"model: ladder AC at {frequency[0]:g} Hz")
+    z = impedance[0, 0]
+    if not z.real > 0:
+        raise SystemExit(f"model: the lines' odd-mode impedance {z:.4g} has no resistive part")
+    return -z.imag / (2 * math.pi * LADDER_AC_HZ * z.real)
 
 
 # Each level pair starts from its own operating point in track, so the first sampling edge already
@@ -270,7 +293,8 @@ def main():
     # block runs, with the noise estimate's own decks beside them
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         estimate = pool.submit(noise.estimate, nominal(env, folder), folder)
-        linearity.run(folder, {"sweep": sweep_deck(env), "array_ac": array_ac_deck(env), "th": th_deck(env)})
+        linearity.run(folder, {"sweep": sweep_deck(env), "array_ac": array_ac_deck(env), "th": th_deck(env),
+                               "ladder_ac": ladder_ac_deck(env)})
         try:
             noise_figures = estimate.result()
         except (noise.NoiseError, ValueError) as error:
@@ -285,11 +309,14 @@ def main():
     levels, decisions = linearity.comparator_decisions(folder, supply)
     comparator_offset = transitions.search_offsets(levels, decisions)
     th = th_parameters(folder, supply)
+    ladder_tau = ladder_time_constant(folder)
+    if not 0 < ladder_tau < 1e-6:
+        raise SystemExit(f"model: ladder time constant {ladder_tau:.4g} s is out of range")
 
     slots = array["slots"]
     values = {
         "vcm": VCM, "vrefn": VREFN, "vrefp": VREFP, "t_d": th["t_d"],
-        "hold_step": HOLD_STEP, "track_step": TRACK_STEP, "ladder_tau": LADDER_TAU,
+        "hold_step": HOLD_STEP, "track_step": TRACK_STEP, "ladder_tau": ladder_tau,
         "noise_estimate": noise_figures["noise_input"], "seed": seed,
         "r1_r0": [array["ratio"], array["ratio_wide"]],
         "tap_error": array["tap_error"],
@@ -339,6 +366,7 @@ def main():
     print(f"th_tau_max_ps = {max(th['tau']) * 1e12:.1f}")
     print(f"th_pedestal_spread_mv = {(max(th['pedestal']) - min(th['pedestal'])) * 1e3:.3f}")
     print(f"td_ns = {th['t_d'] * 1e9:.3f}")
+    print(f"ladder_tau_ps = {ladder_tau * 1e12:.1f}")
     print(f"noise_input_uv = {noise_figures['noise_input'] * 1e6:.2f}")
     print(f"noise_lsb = {noise_figures['noise_lsb']:.5f}")
     return 0

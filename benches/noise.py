@@ -88,11 +88,12 @@ def includes(env, title):
 # forced to the held input, so that the array alone makes the output noise. Each output carries a
 # comparator's input capacitance in place of the comparator, which halves the deck's CPU time.
 # The operating point skips its direct Newton attempt, as in the linearity bench.
-def array_deck(env):
+def array_deck(env, held):
+    """held: the input of each transition's run, by name."""
     mid, end = TRANSITIONS["mid"], TRANSITIONS["end"]
     lines = includes(env, "noise estimate, T/H and averaged array")
     lines += ["vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7",
-              "vrange range 0 0", "ibias vdda ibias 20u", f"vcm cm 0 {COMMON_MODE}", f"vd vd 0 dc {level('mid')} ac 1",
+              "vrange range 0 0", "ibias vdda ibias 20u", f"vcm cm 0 {COMMON_MODE}", f"vd vd 0 dc {held['mid']:.7g} ac 1",
               "esp sp cm vd 0 0.5", "esn sn cm vd 0 -0.5", f"rsp sp inp {SOURCE_OHM}", f"rsn sn inn {SOURCE_OHM}",
               "vtrk trk 0 {vddd}", "vtrkb trkb 0 0", "xth inp inn holdp holdn trk trkb vdda 0 flash_th",
               "efp forcep cm vd 0 0.5", "efn forcen cm vd 0 -0.5",
@@ -116,7 +117,7 @@ def array_deck(env):
               "wrdata noise_array_mid.txt onoise_spectrum inoise_spectrum", "setplot noise4", "write noise_summary.raw"]
 
     # array at the end transition
-    lines += [f"alter vd dc = {level('end')}", "op"]
+    lines += [f"alter vd dc = {held['end']:.7g}", "op"]
     lines += echo("end_output", f"v(op{end}) - v(on{end})")
     lines += [f"noise v(op{end}, on{end}) vd {SWEEP}", "setplot noise5",
               "wrdata noise_array_end.txt onoise_spectrum inoise_spectrum", ".endc", ".end"]
@@ -239,7 +240,20 @@ def estimate(env, folder):
     estimate writes in folder starts with noise_."""
     folder = Path(folder)
     supply = float(env["SIGNOFF_VDDD"])
-    results = run(folder, "noise_array", array_deck(env), ("th_held", "mid_output", "mid_common", "end_output"))
+
+    # Each transition's run holds the input at the transition's ideal level. Where a slip in the ladder
+    # or the array moves the output's crossing by more than CROSSING_LIMIT_LSB from there, the runs are
+    # made once more with the input moved onto the crossing by the gain that the first runs read.
+    held = {name: level(name) for name in TRANSITIONS}
+    for _ in range(2):
+        results = run(folder, "noise_array", array_deck(env, held), ("th_held", "mid_output", "mid_common", "end_output"))
+        offsets = {}
+        for name in TRANSITIONS:
+            _, output, source = spectra(folder, f"array_{name}")
+            offsets[name] = results[f"{name}_output"] / noise_spectra.low_frequency_gain(output, source)
+        if all(abs(offset) <= CROSSING_LIMIT_LSB * LSB for offset in offsets.values()):
+            break
+        held = {name: held[name] - offsets[name] for name in TRANSITIONS}
 
     # Poly resistors must make noise. Every slot has two R0 loads and the ladder 64 segments, so
     # fewer noisy bodies than that means that the kit's resistors are silent or missing.

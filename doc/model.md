@@ -118,6 +118,7 @@ schematics.
 | comparators | linearity's binary-search deck at the mean common mode of the 31 outputs at their own crossings |
 | noise | the estimate of `doc/noise.md` on the corner's models with mismatch off, whose input-referred total enters the model as `noise_estimate` |
 | T/H | T/H, clock, ladder, bias and array at three level pairs, each from its own operating point in track: AC at 100 MHz, then a 7.5 ns transient through one sampling edge |
+| ladder AC | ladder, bias and array at mid-scale with an AC current from one slot's ref_p into its ref_n (taps 24 and 40), whose impedance at 100 MHz gives `ladder_tau` |
 
 The sweep uses the same instances in the same order as the linearity bench, so the two see the same
 mismatch draw. At tt sample 1 its transitions matched linearity's within 0.002 LSB.
@@ -156,6 +157,8 @@ staircase is read against the held value.
 | preamp_offset_sigma_mv, preamp_gain_min, preamp_node_bandwidth_min_mhz, preamp_fit_rms_mv | the 43 slots' parameters and the worst rms residual of their tanh fits |
 | comparator_offset_sigma_mv | the 31 comparator offsets |
 | th_tau_max_ps, th_pedestal_spread_mv, td_ns | the T/H table and t_d |
+| ladder_tau_ps | the lines' odd-mode time constant |
+| noise_input_uv, noise_lsb | the noise estimate that the model draws from |
 
 A record of 1,024 samples stands in for 4,096 because it agreed within 0.2 dB. At tt sample 1 the
 4,096-point records gave SNDR 30.095 and 30.408 dB and SFDR 41.20 and 38.78 dBc against 30.099,
@@ -168,5 +171,8 @@ The model is differential only. The output common mode, the comparator's common-
 regeneration time are not in it, and a comparator never goes metastable. Every node has the same
 conductance and every averaging link the same ratio, and a preamplifier's tanh is symmetric.
 The ladder moves only after a range change, so its disturbance by a full-scale step is not modelled. The
+`ladder` bench puts that disturbance at 0.0096 LSB at most at the next decision over the four corners,
+and the range change's own pull on the held sample (up to 0.121 LSB at ss_hot) is not in the model
+either. The
 noise draw uses the slot's own gain to refer it to the comparator, which holds in the middle of the array
 and less so at its ends.
