@@ -77,13 +77,19 @@ def tail_probes(netlist):
 # the crossings gave the figures of a read every 0.16 LSB within 0.0002 LSB in 30 % less CPU. The
 # operating point skips its direct Newton attempt, which fails here and ends in gmin stepping, and KLU
 # solves the matrix. Together they took the deck from 11.0 to 7.7 CPU-s with the outputs within 0.3 uV.
-def sweep_circuit(env, title, sweep_ns=SWEEP_NS):
-    """Ladder, bias and array driven from ideal hold nodes by a ramp of vd from -span to span."""
-    stop = RAMP_START_NS + sweep_ns
+def sweep_circuit(env, title, sweep_ns=SWEEP_NS, lead_ns=0):
+    """Ladder, bias and array driven from ideal hold nodes by a ramp of vd from -span to span.
+
+    With lead_ns the run starts at vd = 0 and moves to -span in lead_ns before the ramp's own start, so
+    that the operating point is sought at mid-scale."""
+    stop = lead_ns + RAMP_START_NS + sweep_ns
+    ramp = f"pwl(0 -1 {RAMP_START_NS}n -1 {stop}n 1)"
+    if lead_ns:
+        ramp = f"pwl(0 0 {lead_ns}n -1 {lead_ns + RAMP_START_NS}n -1 {stop}n 1)"
     return [title, f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
             "vdda vdda 0 {vdd}", "vrefp vrefp 0 1.1", "vrefn vrefn 0 0.7", "vrange range 0 0",
             "ibias vdda ibias 20u", "vcm vcm 0 0.9", "vspan span 0 0",
-            f"vramp ramp 0 pwl(0 -1 {RAMP_START_NS}n -1 {stop}n 1)", "bd vd 0 v = v(ramp) * v(span)",
+            f"vramp ramp 0 {ramp}", "bd vd 0 v = v(ramp) * v(span)",
             "bp holdp 0 v = v(vcm) + v(vd) / 2", "bn holdn 0 v = v(vcm) - v(vd) / 2",
             f"xlad vrefp vrefn range {slot_ports('rp')} {slot_ports('rn')} vdda 0 flash_ladder",
             "xbias ibias vbn vbp vbc vdda 0 flash_bias",

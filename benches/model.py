@@ -47,6 +47,13 @@ SPAN_LSB = 28
 SWEEP_NS = 7070
 SWEEP_POINTS = 175
 
+# At -28 LSB the operating point failed at tt sample 1, and the sweep went on from a transient one
+# whose error took the whole ramp to decay (35 mV at the outputs at its start). The run therefore starts
+# at mid-scale and moves to -28 LSB first. Where even that operating point fails (linearity's sweep at
+# ss_hot, samples 6 and 7), the transitions agreed within 0.0001 LSB with a run that waited 3 us at
+# mid-scale first.
+LEAD_NS = 200
+
 # The array's node time constants are read at the preamplifier's own bandwidth, where the
 # capacitive current is about as large as the resistive one. ngspice drops the last point of a
 # two-point linear sweep, so each AC run takes three points with AC_HIGH_HZ in the middle.
@@ -73,13 +80,14 @@ def slot_probes():
 
 
 def sweep_deck(env):
-    stop = linearity.RAMP_START_NS + SWEEP_NS
+    start = LEAD_NS + linearity.RAMP_START_NS
+    stop = start + SWEEP_NS
     step = SWEEP_NS / SWEEP_POINTS
     taps = " ".join(f"v(xlad.tap{t})" for t in range(1, 64))
-    lines = linearity.sweep_circuit(env, "model sweep, 0.4 Vpp range", SWEEP_NS)
+    lines = linearity.sweep_circuit(env, "model sweep, 0.4 Vpp range", SWEEP_NS, LEAD_NS)
     lines += [".control", "set num_threads=1", "option noopiter", "option klu", f"save vd {slot_probes()} {taps}",
               f"alter vspan dc = {SPAN_LSB * LSB:.5f}",
-              f"tran {step:g}n {stop:g}n {linearity.RAMP_START_NS}n {step:g}n",
+              f"tran {step:g}n {stop:g}n {start:g}n {step:g}n",
               f"wrdata slots.txt vd {slot_probes()}", f"wrdata taps.txt {taps}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -106,7 +114,7 @@ def array_ac_deck(env):
 
 def ladder_ac_deck(env):
     """Ladder, bias and array at mid-scale, with an AC current from one slot's ref_p into its ref_n."""
-    lines = linearity.sweep_circuit(env, "model ladder AC", linearity.SWEEP_NS)
+    lines = linearity.sweep_circuit(env, "model ladder AC", linearity.SWEEP_NS, LEAD_NS)
     lines += [f"iodd rp{LADDER_SLOT} rn{LADDER_SLOT} dc 0 ac 1",
               ".control", "set num_threads=1", "option noopiter", f"save v(rp{LADDER_SLOT}) v(rn{LADDER_SLOT})",
               f"ac lin 1 {LADDER_AC_HZ:g} {LADDER_AC_HZ:g}",
@@ -142,7 +150,8 @@ def th_deck(env):
              "xbias ibias vbn vbp vbc vdda 0 flash_bias",
              f"xlad vrefp vrefn range {slots} vdda 0 flash_ladder",
              f"xarr holdp holdn {slots} {linearity.output_ports()} range vbn vbp vdda 0 flash_preamp_array",
-             ".control", "set num_threads=1", "option klu", "option trtol=1", "save v(holdp) v(holdn) v(clk) v(trk)"]
+             ".control", "set num_threads=1", "option klu", "option noopiter", "option trtol=1",
+             "save v(holdp) v(holdn) v(clk) v(trk)"]
     for index, (positive, negative) in enumerate(TH_PAIRS):
         lines += [f"alter vsp dc = {positive}", f"alter vsn dc = {negative}",
                   f"ac lin 1 {TH_AC_HZ:g} {TH_AC_HZ:g}", f"wrdata th_ac{index}.txt v(holdp) v(holdn)",
