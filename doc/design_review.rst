@@ -44,7 +44,8 @@ finding now, or says why it is still open (those items are also in ``signoff/pen
        The cascodes now keep the outputs off the hold gates, and a clamp on each output keeps
        a full-scale step from driving the outputs into collapse; the residual is 0.31 to
        0.64 mV at the four corners, extracted (``doc/failures/preamp-output-collapse.md``). The
-       model's tracking time constant is open until the model is built.
+       ``model`` bench reads the T/H's tracking time constant and pedestal at five levels at every
+       corner and sample, and the model tracks with them (``doc/model.md``).
    * - DR4
      - Gain budgeted as gm R0 ignores r_out; the centre gain at ss_hot falls from 9.2 to 7.6.
      - high
@@ -148,7 +149,9 @@ more cases came from an outside reading of the plan. The rows below follow the s
        (``doc/failures/convert-first-sample-after-range-change.md``).
      - ``ladder`` prints the worst reference error at the next decision after a full-scale step
        and after each range change (row ``ladder_recovery``), and the held sample's error after
-       each range change (row ``ladder_range_hold``), every corner.
+       each range change (row ``ladder_range_hold``), every corner. The model recovers its
+       references after a range change with the lines' odd-mode time constant from the ``model``
+       bench, and leaves the step's disturbance out (``doc/model.md``).
    * - DR16
      - A 50 to 100 um route from preamplifier to comparator adds 5 to 10 fF, which the 162 MHz
        of the first cut cannot carry.
@@ -170,9 +173,11 @@ more cases came from an outside reading of the plan. The rows below follow the s
      - Adjacent ROM lines share Gray bits behind one NAND delay, so a routed skew above about
        0.1 ns can drop a shared bit while a late comparator resolves.
      - low
-     - None needed for function; the rate is tiny at the measured regeneration.
-     - Not built yet: the flow's skew report and the datasheet's rate (``encoder_flow``,
-       ``datasheet`` in pending).
+     - None was planned. The routed skew is 148.6 ps, above the overlap, and a decision must
+       reach the register 1.7 ns early, so the rate is far higher than the review's once a month
+       (``doc/failures/encoder-rom-line-skew.md``); the fix is open in ``rom_line_skew`` of
+       pending.
+     - The ``flow`` bench prints ``rom_line_skew_ps``; the datasheet gives the rate.
    * - DR19
      - ``convert`` drove clk, range and rst_n straight from ideal sources.
      - medium
@@ -215,9 +220,9 @@ Cases from a second reading of the plan
        different gates; if the routed skew into a shared Gray bit exceeds the make-before-break
        of t and tb, the register can load 10000 or 10001 (31 or 30 for 16 or 17).
      - low
-     - Holds only as DR18. The routed skew between adjacent lines into each shared bit must stay
-       under the NAND delay that t and tb overlap by.
-     - Not built yet (``encoder_flow`` in pending).
+     - Holds as DR18. The routed skew between adjacent lines into each shared bit must stay
+       under the NAND delay that t and tb overlap by, and it does not (148.6 ps).
+     - ``flow`` (``rom_line_skew_ps``), the datasheet's rate and ``rom_line_skew`` in pending.
    * - B
      - A range change while converting could load a code decided on moving references, or a code
        of one range read as the other.

@@ -160,10 +160,12 @@ staircase is read against the held value.
 | ladder_tau_ps | the lines' odd-mode time constant |
 | noise_input_uv, noise_lsb | the noise estimate that the model draws from |
 
-A record of 1,024 samples stands in for 4,096 because it agreed within 0.2 dB. At tt sample 1 the
-4,096-point records gave SNDR 30.095 and 30.408 dB and SFDR 41.20 and 38.78 dBc against 30.099,
-30.403, 41.04 and 38.83 from 1,024 points, in a quarter of the time. A hold step of 0.1 ns gave the same
-1,024 codes as 0.05 and 0.025 ns there, and 0.2 ns changed one code.
+A record of 1,024 samples stands in for 4,096 because it agreed within 0.2 dB. The parameter files that
+a first cut of the bench wrote at tt, samples 1 to 5 (before the noise estimate entered the model), were
+run again by hand with 4,096-point records. Their SNDR stayed within 0.06 dB of the 1,024-point
+figures at 23 MHz and near Nyquist, and their SFDR within 0.33 dB, and the 1,024-point record takes a
+quarter of the time. With the parameter file of sample 1, a hold step of 0.1 ns gave the same 1,024
+codes as 0.05 and 0.025 ns, and 0.2 ns changed one code.
 
 ## Limits of the model
 
