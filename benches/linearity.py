@@ -132,19 +132,22 @@ def search_current():
     return "pwl(" + " ".join(points) + ")"
 
 
-def comparator_deck(env, level):
-    """Every comparator at the outputs' common mode, each with its own search source."""
+def comparator_deck(env, levels):
+    """Each comparator j at its own output's common mode levels[j - 1], with its own search source."""
+    if len(levels) != len(OUTPUTS):
+        raise SystemExit(f"linearity: {len(levels)} common modes for {len(OUTPUTS)} comparators")
     stop = (SEARCH_STEPS + 1) * PERIOD_NS
     lines = ["linearity comparator offsets", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ibias vdda ibias 20u",
              "xbias ibias vbn vbp vbc vdda 0 flash_bias",
              f"vclk phi_rst 0 pulse(0 {{vddd}} 0 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS}n)",
-             f"vstep step 0 {search_current()}", f"vcm cm 0 {level:.4f}"]
+             f"vstep step 0 {search_current()}"]
+    lines += [f"vcm{j} cm{j} 0 {level:.4f}" for j, level in zip(OUTPUTS, levels)]
     saved = []
     for j in OUTPUTS:
         lines += [f"bs{j} 0 x{j} i = (1 - 2 * v(t{j}) / {{vddd}}) * v(step) * 1e-6", f"cs{j} x{j} 0 1p",
                   f"rs{j} x{j} 0 1e9",
-                  f"bp{j} sp{j} 0 v = v(cm) + v(x{j}) / 2", f"bn{j} sn{j} 0 v = v(cm) - v(x{j}) / 2",
+                  f"bp{j} sp{j} 0 v = v(cm{j}) + v(x{j}) / 2", f"bn{j} sn{j} 0 v = v(cm{j}) - v(x{j}) / 2",
                   f"rp{j} sp{j} inp{j} {SOURCE_OHM:g}", f"rn{j} sn{j} inn{j} {SOURCE_OHM:g}",
                   f"xc{j} inp{j} inn{j} phi_rst t{j} tb{j} vbc vdda 0 vddd 0 flash_comparator"]
         saved += [f"t{j}", f"x{j}"]
@@ -204,12 +207,14 @@ def main():
         centre = numpy.array([common[numpy.argmin(numpy.abs(differential[:, k])), k] for k in range(len(OUTPUTS))])
         sweeps[name] = (values[:, 0], differential, centre)
 
-    # comparators at the outputs' own common mode
-    measured = float(numpy.mean(numpy.concatenate([sweeps[name][2] for name in sweeps])))
-    run(folder, {"comparators": comparator_deck(env, measured)})
+    # Each comparator at its own output's common mode at its crossing, the mean of the two ranges', since
+    # one offset serves both ranges
+    common_modes = numpy.mean([sweeps[name][2] for name in sweeps], axis=0)
+    run(folder, {"comparators": comparator_deck(env, common_modes)})
     levels, decisions = comparator_decisions(folder, supply)
     vos = transitions.search_offsets(levels, decisions)
-    print(f"comparator_cm = {measured:.4f}")
+    print(f"comparator_cm_min = {common_modes.min():.4f}")
+    print(f"comparator_cm_max = {common_modes.max():.4f}")
     print(f"comparator_offset_sigma_mv = {numpy.std(vos, ddof=1) * 1e3:.4f}")
 
     for name, (vd, differential, centre) in sweeps.items():

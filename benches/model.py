@@ -310,11 +310,11 @@ def main():
             raise SystemExit(f"model: noise estimate: {error}") from None
     array = array_parameters(folder)
 
-    # comparators at the mean common mode of the outputs at their own crossings, as linearity takes it
-    # from both ranges
+    # each comparator at its own output's common mode at its crossing, in the 0.4 Vpp range alone, where
+    # linearity takes the mean of both ranges
     crossing = numpy.argmin(numpy.abs(array["outputs"]), axis=0)
-    level = float(numpy.mean(array["common"][crossing, numpy.arange(31)]))
-    linearity.run(folder, {"comparators": linearity.comparator_deck(env, level)})
+    levels = array["common"][crossing, numpy.arange(31)]
+    linearity.run(folder, {"comparators": linearity.comparator_deck(env, levels)})
     levels, decisions = linearity.comparator_decisions(folder, supply)
     comparator_offset = transitions.search_offsets(levels, decisions)
     th = th_parameters(folder, supply)

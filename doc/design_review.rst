@@ -202,6 +202,43 @@ more cases came from an outside reading of the plan. The rows below follow the s
      - low
      - The window is stated as 10 ns less t_d less the range path's delay.
      - ``ladder`` drives the selectors through the range flip-flop and the taper.
+   * - DR23
+     - The array's supply planes are fed from the left end only, and the tails are biased against
+       the bias block's ground, so the far slices lose tail current and move their output common
+       mode with the planes' drop, which no bench sees.
+     - high
+     - Feed the planes from both ends, widen vdda, and bias against the array's own rails.
+     - Not built yet: the supply-plane issue, with a rail bench.
+   * - DR24
+     - With the tails and bleeders biased from ibias alone, the gain follows R0 and falls to 6.47 at
+       ss, 1.71 V, 125 C with low resistors.
+     - high
+     - Tails and bleeders from a current that follows 1/R of res_high_po, with start-up and loop
+       rows where they apply.
+     - Not built yet: ``preamp_gain_res_low`` and ``crossing_preamp_gain`` stay in pending.
+   * - DR25
+     - The texts said the preamplifier's 1.2 times current could come back down once the cascodes
+       replaced the neutralization; the extracted gain-bandwidth needs it.
+     - medium
+     - Text corrected in the pending list; five dummies a side are not tried yet.
+     - ``preamp_budgets`` in pending.
+   * - DR26
+     - linearity found every comparator's offset at one mean common mode while the outputs spread
+       over 1.21 to 1.61 V.
+     - medium
+     - Each comparator of the offset deck sits at its own output's common mode at its crossing,
+       the mean of the two ranges', one source a comparator. In the samples tried (tt, ss_hot and
+       ss_cold, sample 7) the offsets, found to 0.25 mV, moved by at most one step and DNL and
+       INL by under 0.0001 LSB.
+     - ``linearity`` (``comparator_cm_min``, ``comparator_cm_max``); the model bench takes the
+       0.4 Vpp range's common modes.
+   * - DR27
+     - The README gave 0.21 LSB for the first sample after a range change and called the cascode
+       divider's units R0-long.
+     - low
+     - Both texts corrected from the runs: 0.121 LSB at ss_hot, and units as long as the
+       averaging links' 22.67 um.
+     - README against the last sign-off report.
 
 Cases from a second reading of the plan
 ---------------------------------------

@@ -554,7 +554,7 @@ class Array:
         d.stack(centre(left)[0], y, 1, 4)
         return resistor
 
-    # cascode bias at the right end: twelve R0-long units in series, then its decoupling cap
+    # cascode bias at the right end: twelve units as long as the links' ry in series, then its decoupling cap
 
     def divider(self, x_a):
         """Units in the six resistor rows, two a row, joined in a zigzag from vdda to vssa; the first

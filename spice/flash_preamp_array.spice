@@ -95,7 +95,7 @@ xi4p sel sel_b vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.2
 xi4n sel sel_b vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * cascode bias
-* vcas = 11/12 vdda from twelve R0-long units, 6.5 uA at tt. The cascodes draw no gate current and
+* vcas = 11/12 vdda from twelve units as long as the averaging links' ry, 6.5 uA at tt. The cascodes draw no gate current and
 * their Cgd currents cancel between op and on, so a divider and 1 pF hold it through kickback.
 xrv0 vdda vcas vssa sky130_fd_pr__res_high_po w=0.35 l=22.67
 xrv1 vcas v1 vssa sky130_fd_pr__res_high_po w=0.35 l=22.67

@@ -52,7 +52,7 @@ code_range with each code rather than count cycles, since t_d moves with the cor
 
 The ladder switches about 3 ns before the sampling edge, and its lines and the preamplifier outputs are
 still settling after it, which pulls the held sample a little. The first sample in a new range carries up to
-0.21 LSB of extra error at ss_hot (the `ladder` bench's range_hold_error_lsb), and every later sample none.
+0.121 LSB of extra error at ss_hot (the `ladder` bench's range_hold_error_lsb), and every later sample none.
 
 ## Results
 
@@ -145,7 +145,7 @@ The rows that are not met, and every part of the specification not built yet, ar
 flash_preamp_array is drawn by `layout/flash_preamp_array.py` with gdstk. Magic's own sky130
 generators draw each device size once, and the script places those cells and wires them with
 straight metal. The 43 slices sit in one row at a 30 um pitch, with the range buffer at the left end
-and the cascode bias (a divider of twelve R0-long units and its 1 pF cap) at the right end, and the
+and the cascode bias (a divider of twelve resistors as long as the averaging links' 22.67 um, and its 1 pF cap) at the right end, and the
 whole block is 1,523 x 71 um. From the bottom, a slice holds the two tails, the input quad (each pair's
 two halves ABBA on a common centroid, a dummy at each end) with a cascode at each end of its row, the
 reference, hold and vcas lines, R0 and both averaging links lying along the row, and the bleeders, link
