@@ -56,10 +56,14 @@ still settling after it, which pulls the held sample a little. The first sample 
 
 ## Results
 
-Every figure below comes from the CI run of commit 40a3388 on 2026-12-22 (`.ci/run` on a clean clone,
-held to two cores), with the preamplifier array extracted from its drawn layout and every other block
+Every figure below comes from the CI run of commit 63054e6 on 2026-12-22 (`.ci/run` on a clean clone,
+8 cores), with the preamplifier array extracted from its drawn layout and every other block
 from its schematic netlist (the worst of the mismatch samples where a row has them). `flash_adc` ends
 SIGNOFF PASS: every row of the specification is met, SFDR apart, which is a stretch row and is missed.
+That run found each comparator's offset at its own output's common mode (DR26). Against the two-core
+run of 40a3388, which found them at one mean common mode, six DNL and four INL figures of single
+samples at ss_cold and ff_cold moved, by at most 0.004 LSB (the worst DNL at ff_cold from 0.3865 to
+0.3825 LSB), and nothing else.
 The model's rows come from the real-number model with each corner's and sample's block parameters, the
 others from the transistors. The rows from `comparator_regeneration` down are the project's own on the
 block benches, each guarding a finding of the design review. The cascodes and output clamps of the
@@ -77,9 +81,9 @@ limit of 1.25 mV (`doc/failures/th-bench-time-step.md`).
 | power | at most 18 | mW | 17.11 |  |  |  |
 | missing_codes_narrow | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
 | missing_codes_wide | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
-| dnl | at most 0.75 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3865 (worst of 10) |
+| dnl | at most 0.75 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3825 (worst of 10) |
 | inl | at most 1 | LSB | 0.6949 (worst of 10) | 0.7226 (worst of 10) | 0.6989 (worst of 10) | 0.6845 (worst of 10) |
-| dnl_stretch | at most 0.5 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3865 (worst of 10) |
+| dnl_stretch | at most 0.5 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3825 (worst of 10) |
 | preamp_gain | at least 8 | V/V |  | 9.03 |  |  |
 | preamp_bandwidth | at least 150 | MHz |  | 154.5 |  |  |
 | sndr (model) | at least 28 | dB | 28.95 (worst of 5) | 28.83 (worst of 5) | 28.78 (worst of 5) | 29.13 (worst of 5) |

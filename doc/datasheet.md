@@ -75,7 +75,9 @@ extra error at ss_hot from the references still settling, and every later one no
 
 Every figure comes from the CI run of commit 40a3388 on 2026-12-22 (`.ci/run` on a clean clone, held to
 two cores, which runs `signoff run` on each configuration of `signoff/`), with the preamplifier array extracted from its
-drawn layout and the other blocks from their schematics, unless the source says otherwise. Typical is
+drawn layout and the other blocks from their schematics, unless the source says otherwise. The CI run
+of 63054e6 (8 cores), which finds each comparator's offset at its own output's common mode, gave the
+same value for every figure here. Typical is
 tt, as the mean over its mismatch samples where the row has them. Min and max are the extremes over
 the four corners and every sample. "Model" figures come from the real-number model with each corner's
 and sample's block parameters (`doc/model.md`), and "estimate" marks the noise and error-rate figures.
