@@ -115,13 +115,15 @@ schematics.
 |---|---|
 | array sweep | the linearity sweep's circuit (ladder, bias and array from ideal hold nodes) in the 0.4 Vpp range over ±28 LSB at the same ramp slope, read every 0.32 LSB: all 43 slot outputs (the dummies' inside the array) and the 63 inner taps |
 | array AC | every slot balanced at 0.9 V on ideal references, with AC on the even and then the odd slots' ref_p, at 1 MHz and 200 MHz, and once more in the 0.8 Vpp range |
-| comparators | linearity's binary-search deck at the mean common mode of the 31 outputs at their own crossings |
+| comparators | linearity's binary-search deck, each comparator at its own output's common mode at its crossing in the 0.4 Vpp range |
 | noise | the estimate of `doc/noise.md` on the corner's models with mismatch off, whose input-referred total enters the model as `noise_estimate` |
 | T/H | T/H, clock, ladder, bias and array at three level pairs, each from its own operating point in track: AC at 100 MHz, then a 7.5 ns transient through one sampling edge |
 | ladder AC | ladder, bias and array at mid-scale with an AC current from one slot's ref_p into its ref_n (taps 24 and 40), whose impedance at 100 MHz gives `ladder_tau` |
 
 The sweep uses the same instances in the same order as the linearity bench, so the two see the same
-mismatch draw. At tt sample 1 its transitions matched linearity's within 0.002 LSB.
+mismatch draw. It starts at mid-scale and moves to −28 LSB before its ramp, because its operating point
+at −28 LSB failed at tt sample 1 (`doc/failures/model-sweep-operating-point.md`). A first cut of it
+(±24 LSB, no lead-in) matched linearity's transitions at tt sample 1 within 0.002 LSB.
 
 The array's parameters come from the network equation itself. A slot's drive is what the network needs
 at its node to hold the measured outputs, drive = v + L·v/r, and a tanh fit to each slot's drive against
@@ -144,8 +146,9 @@ The model then runs three records side by side: coherent sines at 22.95 MHz (235
 (501 cycles) in 1,024 samples, both at −0.5 dBFS in the 0.4 Vpp range, and a staircase of 161 levels
 over ±17 LSB. At each decision of the staircase the testbench reads the held differential and each
 comparator's input without noise, and the transitions are where those inputs cross zero. The
-transistors' transitions come from the same sample's sweep with the same comparator offsets, as in the
-linearity bench. Both leave the T/H out, since the sweep drives the array from ideal hold nodes and the
+transistors' transitions come from the same sample's sweep and its comparator offsets, found as the
+linearity bench finds them but at the 0.4 Vpp range's common modes, where linearity takes the mean of
+both ranges'. Both leave the T/H out, since the sweep drives the array from ideal hold nodes and the
 staircase is read against the held value.
 
 | figure | meaning |
@@ -175,6 +178,5 @@ conductance and every averaging link the same ratio, and a preamplifier's tanh i
 The ladder moves only after a range change, so its disturbance by a full-scale step is not modelled. The
 `ladder` bench puts that disturbance at 0.0096 LSB at most at the next decision over the four corners,
 and the range change's own pull on the held sample (up to 0.121 LSB at ss_hot) is not in the model
-either. The
-noise draw uses the slot's own gain to refer it to the comparator, which holds in the middle of the array
+either. The noise draw uses the slot's own gain to refer it to the comparator, which holds in the middle of the array
 and less so at its ends.

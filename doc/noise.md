@@ -39,8 +39,8 @@ own (−15 LSB). Each output is loaded with 15 fF in place of its comparator, th
 capacitance from `doc/failures/comparator-input-capacitance.md`, because the 31 comparators themselves
 doubled the CPU time of the deck. The output noise is integrated through the comparator's decision window
 described below, since that is the band in which the comparator sees its input, and referred to the
-input by the output's low-frequency gain from the same `.noise` run. At the corners' nominal circuits the held
-level is within 0.05 LSB of the output's zero crossing. Where a slip in the ladder or the array moves a
+input by the output's low-frequency gain from the same `.noise` run. At tt and ss_hot the held level is
+within 0.05 LSB of the output's zero crossing. Where a slip in the ladder or the array moves a
 crossing further than 0.5 LSB from its ideal level, the runs are made once more with the input moved onto
 the crossing by the gain that the first runs read, and the bench fails if it is still beyond 0.5 LSB
 (`doc/failures/model-fault-noise-crossing.md`).
