@@ -21,6 +21,8 @@ FIGURES = {
                "range_bbm_ns": (0, None), "settle_window_ns": None},
     "preamp": {"gain_min": (8, None), "bandwidth_min_mhz": (150, None), "crossings_missing": (None, 0),
                "out_cm_min": None, "out_cm_max": None},
+    "bias": {"loop_gain_db": (40, None), "loop_phase_margin_deg": (60, None), "start_current_error_pct": (None, 1),
+             "start_cm_error_mv": (None, 5), "out_cm_v": None, "bleeder_vsd_v": (0.35, None), "supply_ma": None},
     "comparator": {"regen_ns": (None, 1.5), "kickback_mv": (None, 20), "dr11_errors": (None, 0),
                    "cm_errors": (None, 0), "front_gain_160_rel": None, "supply_ua": (None, 50)},
 }
@@ -81,8 +83,10 @@ def main():
     results = {}
     for bench in benches:
         for corner in config["corner"]:
-            log = OUT / "spec" / bench / corner["name"] / "run.log"
-            results[(bench, corner["name"])] = figures(log) if log.exists() else {}
+            # a deck's figures are in run.log, a command's in command.log
+            folder = OUT / "spec" / bench / corner["name"]
+            logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
+            results[(bench, corner["name"])] = figures(logs[0]) if logs else {}
     TABLE.write_text(table(config, results) + "\n")
     failed = [key for key, values in results.items() if not values]
     for bench, corner in failed:

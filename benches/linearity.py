@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Static linearity of the ladder, averaged array and comparators, from one sweep deck and one comparator transient."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import spice_runs  # noqa: E402
 import transitions  # noqa: E402
 
 OUTPUTS = range(1, 32)
@@ -157,27 +157,11 @@ def comparator_deck(env, levels):
 
 
 def run(folder, decks):
-    """Run the decks side by side; any ngspice failure stops the bench."""
-    started = []
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        log = (folder / f"{name}.log").open("w")
-        started.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-    for name, log, process in started:
-        code = process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
-        if code or bad:
-            raise SystemExit(f"linearity: ngspice failed on {name}.sp (exit {code}): {' | '.join(bad[:3])}")
+    spice_runs.run(folder, decks, "linearity")
 
 
 def read_pairs(path, columns):
-    """wrdata gives (sweep, value) pairs; returns the sweep and the values."""
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns:
-        raise SystemExit(f"linearity: {path.name} has {data.shape[1]} columns, expected {2 * columns}")
-    return data[:, 0], data[:, 1::2]
+    return spice_runs.read_pairs(path, columns, "linearity")
 
 
 def comparator_decisions(folder, supply):
@@ -216,6 +200,11 @@ def main():
     print(f"comparator_cm_min = {common_modes.min():.4f}")
     print(f"comparator_cm_max = {common_modes.max():.4f}")
     print(f"comparator_offset_sigma_mv = {numpy.std(vos, ddof=1) * 1e3:.4f}")
+
+    centres = numpy.concatenate([sweeps[name][2] for name in sweeps])
+    print(f"out_cm_min = {centres.min():.4f}")
+    print(f"out_cm_max = {centres.max():.4f}")
+    print(f"bleeder_vsd_min = {float(env['SIGNOFF_VDD']) - centres.max():.4f}")
 
     for name, (vd, differential, centre) in sweeps.items():
         levels_t = transitions.transitions(vd, differential.T, vos)

@@ -213,15 +213,24 @@ more cases came from an outside reading of the plan. The rows below follow the s
      - With the tails and bleeders biased from ibias alone, the gain follows R0 and falls to 6.47 at
        ss, 1.71 V, 125 C with low resistors.
      - high
-     - Tails and bleeders from a current that follows 1/R of res_high_po, with start-up and loop
-       rows where they apply.
-     - Not built yet: ``preamp_gain_res_low`` and ``crossing_preamp_gain`` stay in pending.
+     - The tails come from a constant-gm cell whose lvt device runs at the input pairs' current
+       density against a res_high_po, so gm R0 holds, and a loop sets the bleeders so that a
+       replica of one output sits at 7/9 of vdda, which holds the drop across R0 and leaves each
+       bleeder 2/9 of vdda.
+     - ``preamp_gain_res_low`` (``signoff/flash_adc_crossing.toml``) and ``make crossings``; the
+       ``bias`` bench's rows ``bias_loop_gain``, ``bias_phase_margin``, ``bias_start_current``,
+       ``bias_start_cm`` and ``bleeder_headroom`` at every corner; ``output_cm_low`` and
+       ``output_cm_high`` on linearity over mismatch. The planted fault
+       ``bias_startup_wrong_node.patch`` must fail ``bias_start_current``.
    * - DR25
      - The texts said the preamplifier's 1.2 times current could come back down once the cascodes
        replaced the neutralization; the extracted gain-bandwidth needs it.
      - medium
-     - Text corrected in the pending list; five dummies a side are not tried yet.
-     - ``preamp_budgets`` in pending.
+     - Text corrected in the pending list. Five dummies a side were tried on the schematic array
+       with no mismatch: in the 0.4 Vpp range transitions 1 and 31 about doubled their error and
+       the centre margin fell by 0.045 LSB at every corner, while the 0.8 Vpp range moved by at
+       most 0.003 LSB, so six stay.
+     - ``power`` at tt; ``preamp_budgets`` in pending. The five-dummy runs are not kept.
    * - DR26
      - linearity found every comparator's offset at one mean common mode while the outputs spread
        over 1.21 to 1.61 V.

@@ -28,7 +28,7 @@ the transistor benches through ngspice's d_cosim with Verilator, each in its own
 |---|---|---|---|
 | vinp, vinn | in | 0.9 V common mode, 50 ohm source | differential error input |
 | vrefp, vrefn | in | 1.1 V, 0.7 V | ladder ends |
-| ibias | in | 20 uA into the pin | bias reference |
+| ibias | in | 20 uA into the pin | comparator tails and the bias loop's amplifier; the preamplifier currents follow the resistors instead |
 | clk | in | 1.8 V CMOS, 100 MHz, 45 to 55 % duty | samples on the rising edge |
 | range | in | 1.8 V CMOS, may change at any time | 0 selects 0.4 Vpp, 1 selects 0.8 Vpp |
 | rst_n | in | 1.8 V CMOS | reset of the encoder and range registers, asserted at once, released on the second rising clk edge |
@@ -53,6 +53,23 @@ code_range with each code rather than count cycles, since t_d moves with the cor
 The ladder switches about 3 ns before the sampling edge, and its lines and the preamplifier outputs are
 still settling after it, which pulls the held sample a little. The first sample in a new range carries up to
 0.121 LSB of extra error at ss_hot (the `ladder` bench's range_hold_error_lsb), and every later sample none.
+
+### Bias
+
+The preamplifier's gain is gm·R0, and its output common mode is vdda less the drop across R0, while
+R0 spreads by 1.34 over the resistor corners and temperature. flash_bias therefore takes the tail
+current from a constant-gm cell whose lvt device runs at the input pairs' current density against a
+res_high_po, so that the pairs' gm follows 1/R0, and sets the bleeders with a loop that holds a
+replica of one output at 7/9 of vdda. An operating point of the bias with the schematic array puts
+a tail at about 66 uA at ss_cold, 93 uA at tt and 142 uA at ss, 1.71 V, 125 C with low resistors.
+The outputs sit at 1.32 V at ss_hot and ss_cold, 1.40 V at tt and 1.47 V at ff_cold (the `bias`
+bench on the extracted array), which leaves each bleeder about 2/9 of vdda. Over mismatch the loop
+copies the replica's own tail and bleeder errors to the whole array, about 20 mV rms of common mode,
+so a bleeder's Vsd can fall to 0.32 V (`signoff/pending`). The `bias` bench opens the loop
+at the replica bleeder's gate for its gain and phase margin, and starts the block from zero current
+and on supply ramps of 1 us and 100 us with the array as load. Five dummies a side were tried in
+place of six (DR25): in the 0.4 Vpp range transitions 1 and 31 about doubled their error and the
+centre margin fell by 0.045 LSB at each corner (linearity, schematic array, no mismatch), so six stay.
 
 ## Results
 

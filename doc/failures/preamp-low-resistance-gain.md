@@ -35,3 +35,12 @@ With the cascodes of `doc/failures/array-output-wiring.md` (attempt 8), r_out is
 so the gain follows R0 more closely than before: `signoff run signoff/flash_adc_crossing.toml` on the extracted
 array gives 6.47 at the ss crossing against 9.03 at ss_hot (6.74 before the cascodes). The row stays listed as not
 met; a tail current that follows 1/R0, so that gm R0 holds over the resistor corners, is the next design to try.
+
+Attempt 9 met the row. The tails now come from a constant-gm cell whose lvt device runs at the input
+pairs' current density against a res_high_po, so the pairs' gm follows 1/R of the same material as R0,
+and a replica loop sets the bleeders so that the drop across R0 is 2/9 of vdda at every corner
+(`spice/flash_bias.spice`, `doc/failures/bias-replica-loop.md`). `signoff sim` of the crossing
+configuration's preamp bench on the extracted array gives 8.29 at ss, 1.71 V, 125 C with low resistors,
+with the tails at about 142 uA there, and 9.43 with 157.1 MHz at ss_hot. The gain there is still 12 %
+under ss_hot's, because the bleeders carry 50 % more current at low resistance and their r_out falls
+with it.
