@@ -221,7 +221,9 @@ more cases came from an outside reading of the plan. The rows below follow the s
        ``bias`` bench's rows ``bias_loop_gain``, ``bias_phase_margin``, ``bias_start_current``,
        ``bias_start_cm`` and ``bleeder_headroom`` at every corner; ``output_cm_low`` and
        ``output_cm_high`` on linearity over mismatch. The planted fault
-       ``bias_startup_wrong_node.patch`` must fail ``bias_start_current``.
+       ``bias_startup_wrong_node.patch`` must fail ``bias_start_current``. Open: the bleeders'
+       Vsd over mismatch (``bleeder_vsd_mismatch``) and the bandwidth at -40 C
+       (``crossing_preamp_bandwidth``).
    * - DR25
      - The texts said the preamplifier's 1.2 times current could come back down once the cascodes
        replaced the neutralization; the extracted gain-bandwidth needs it.
@@ -240,12 +242,14 @@ more cases came from an outside reading of the plan. The rows below follow the s
        ss_cold, sample 7) the offsets, found to 0.25 mV, moved by at most one step and DNL and
        INL by under 0.0001 LSB.
      - ``linearity`` (``comparator_cm_min``, ``comparator_cm_max``); the model bench takes the
-       0.4 Vpp range's common modes.
+       0.4 Vpp range's common modes. With the resistor-tracking bias the outputs sit at 1.276 to
+       1.515 V, held by the rows ``output_cm_low`` and ``output_cm_high``.
    * - DR27
      - The README gave 0.21 LSB for the first sample after a range change and called the cascode
        divider's units R0-long.
      - low
-     - Both texts corrected from the runs: 0.121 LSB at ss_hot, and units as long as the
+     - Both texts corrected from the runs: 0.121 LSB at ss_hot (0.118 LSB since the
+       resistor-tracking bias), and units as long as the
        averaging links' 22.67 um.
      - README against the last sign-off report.
 

@@ -52,7 +52,7 @@ code_range with each code rather than count cycles, since t_d moves with the cor
 
 The ladder switches about 3 ns before the sampling edge, and its lines and the preamplifier outputs are
 still settling after it, which pulls the held sample a little. The first sample in a new range carries up to
-0.121 LSB of extra error at ss_hot (the `ladder` bench's range_hold_error_lsb), and every later sample none.
+0.118 LSB of extra error at ss_hot (the `ladder` bench's range_hold_error_lsb), and every later sample none.
 
 ### Bias
 
@@ -73,14 +73,14 @@ centre margin fell by 0.045 LSB at each corner (linearity, schematic array, no m
 
 ## Results
 
-Every figure below comes from the CI run of commit 63054e6 on 2026-12-22 (`.ci/run` on a clean clone,
+Every figure below comes from the CI run of commit fcf7a63 on 2026-12-22 (`.ci/run` on a clean clone,
 8 cores), with the preamplifier array extracted from its drawn layout and every other block
 from its schematic netlist (the worst of the mismatch samples where a row has them). `flash_adc` ends
 SIGNOFF PASS: every row of the specification is met, SFDR apart, which is a stretch row and is missed.
-That run found each comparator's offset at its own output's common mode (DR26). Against the two-core
-run of 40a3388, which found them at one mean common mode, six DNL and four INL figures of single
-samples at ss_cold and ff_cold moved, by at most 0.004 LSB (the worst DNL at ff_cold from 0.3865 to
-0.3825 LSB), and nothing else.
+That run is the first with the resistor-tracking bias (DR24). Against the run of 63054e6 the worst DNL
+fell from 0.4105 to 0.3554 LSB and the worst INL from 0.7226 to 0.6095 LSB (both at ss_hot), the
+preamplifier's gain at ss_hot rose from 9.03 to 9.45 and its bandwidth from 154.5 to 156.9 MHz, the
+model's worst SNDR rose from 28.78 to 29.58 dB, and power at tt rose from 17.11 to 17.40 mW.
 The model's rows come from the real-number model with each corner's and sample's block parameters, the
 others from the transistors. The rows from `comparator_regeneration` down are the project's own on the
 block benches, each guarding a finding of the design review. The cascodes and output clamps of the
@@ -88,24 +88,24 @@ preamplifier took the bandwidth at ss_hot from 113.7 to 154.5 MHz and the T/H's 
 full-scale step from 3.2 to 5.5 mV down to 0.31 to 0.62 mV (`doc/failures/array-output-wiring.md`,
 `doc/failures/preamp-output-collapse.md`). The T/H figures come from its bench at trtol 1, which
 agrees with runs at a 3 to 10 ps step within 0.03 mV and 1 ps. The bench's earlier setting moved its
-pedestal by up to 0.5 mV either way, and at ff_cold the pedestal spread now reads 1.232 mV against its
-limit of 1.25 mV (`doc/failures/th-bench-time-step.md`).
+pedestal by up to 0.5 mV either way, and at ff_cold the pedestal spread now reads 1.25 mV, exactly its
+limit (`doc/failures/th-bench-time-step.md`, `th_pedestal_margin` in `signoff/pending`).
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 | codes | 0 |  |  |  |
 | function | at most 0 | codes | 0 | 0 | 0 | 0 |
-| power | at most 18 | mW | 17.11 |  |  |  |
+| power | at most 18 | mW | 17.40 |  |  |  |
 | missing_codes_narrow | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
 | missing_codes_wide | at most 0 | codes | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) | 0 (worst of 10) |
-| dnl | at most 0.75 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3825 (worst of 10) |
-| inl | at most 1 | LSB | 0.6949 (worst of 10) | 0.7226 (worst of 10) | 0.6989 (worst of 10) | 0.6845 (worst of 10) |
-| dnl_stretch | at most 0.5 | LSB | 0.3847 (worst of 10) | 0.4105 (worst of 10) | 0.3823 (worst of 10) | 0.3825 (worst of 10) |
-| preamp_gain | at least 8 | V/V |  | 9.03 |  |  |
-| preamp_bandwidth | at least 150 | MHz |  | 154.5 |  |  |
-| sndr (model) | at least 28 | dB | 28.95 (worst of 5) | 28.83 (worst of 5) | 28.78 (worst of 5) | 29.13 (worst of 5) |
-| sfdr (model, stretch, missed) | at least 40 | dBc | 34.85 (worst of 5) | 34.84 (worst of 5) | 34.84 (worst of 5) | 35.01 (worst of 5) |
-| model_agreement | at most 0.2 | LSB | 0.0198 (worst of 5) |  |  |  |
+| dnl | at most 0.75 | LSB | 0.3218 (worst of 10) | 0.3554 (worst of 10) | 0.3265 (worst of 10) | 0.3053 (worst of 10) |
+| inl | at most 1 | LSB | 0.5829 (worst of 10) | 0.6095 (worst of 10) | 0.5791 (worst of 10) | 0.5828 (worst of 10) |
+| dnl_stretch | at most 0.5 | LSB | 0.3218 (worst of 10) | 0.3554 (worst of 10) | 0.3265 (worst of 10) | 0.3053 (worst of 10) |
+| preamp_gain | at least 8 | V/V |  | 9.447 |  |  |
+| preamp_bandwidth | at least 150 | MHz |  | 156.9 |  |  |
+| sndr (model) | at least 28 | dB | 29.72 (worst of 5) | 29.59 (worst of 5) | 29.58 (worst of 5) | 29.88 (worst of 5) |
+| sfdr (model, stretch, missed) | at least 40 | dBc | 36.97 (worst of 5) | 34.69 (worst of 5) | 34.44 (worst of 5) | 37.52 (worst of 5) |
+| model_agreement | at most 0.2 | LSB | 0.0211 (worst of 5) |  |  |  |
 | logic_bench | at most 0 | mismatches | 0 |  |  |  |
 | logic_reset | at most 0 | bits | 0 |  |  |  |
 | setup_slack | at least 0 | ns | 1.247 |  |  |  |
@@ -115,26 +115,37 @@ limit of 1.25 mV (`doc/failures/th-bench-time-step.md`).
 | comparator_kickback | at most 20 | mV | 3.915 | 5.705 | 7.508 | 2.574 |
 | comparator_dr11 | at most 0 | decisions | 0 | 0 | 0 | 0 |
 | comparator_cm | at most 0 | decisions | 0 | 0 | 0 | 0 |
-| th_settling | at most 2.5 | mV | 0.3115 | 0.6177 | 0.4192 | 0.3114 |
-| th_pedestal | at most 3 | mV | 0.898 | 1.420 | 1.983 | 2.629 |
-| th_pedestal_spread | at most 1.25 | mV | 0.8742 | 1.049 | 0.878 | 1.232 |
-| th_on_resistance | at most 150 | ohm | 84.0 | 115.6 | 124.1 | 48.6 |
-| th_track_delay | at least 0.5, at most 1 | ns | 0.7246 | 0.9432 | 0.9028 | 0.5528 |
-| th_phase_edge | at most 100 | ps | 57.59 | 69.71 | 71.36 | 47.01 |
-| th_phase_skew | at most 20 | ps | 2.653 | 4.967 | 8.791 | 3.947 |
-| ladder_recovery | at most 0.1 | LSB | 0.003991 | 0.009551 | 0.009615 | 0.001857 |
-| ladder_range_hold | at most 0.25 | LSB | 0.08534 | 0.1210 | 0.09923 | 0.02822 |
-| ladder_range_edge | at most 0.5 | ns | 0.2132 | 0.2534 | 0.2437 | 0.1788 |
-| ladder_break_before_make | at least 0 | ns | 0.1129 | 0.1441 | 0.1486 | 0.08337 |
+| th_settling | at most 2.5 | mV | 0.3426 | 0.6805 | 0.5115 | 0.3282 |
+| th_pedestal | at most 3 | mV | 0.947 | 1.398 | 1.998 | 2.658 |
+| th_pedestal_spread | at most 1.25 | mV | 0.9345 | 1.154 | 0.8729 | 1.25 |
+| th_on_resistance | at most 150 | ohm | 84.00 | 115.8 | 123.7 | 48.60 |
+| th_track_delay | at least 0.5, at most 1 | ns | 0.7246 | 0.9436 | 0.9011 | 0.5528 |
+| th_phase_edge | at most 100 | ps | 57.59 | 69.89 | 71.26 | 47.01 |
+| th_phase_skew | at most 20 | ps | 2.653 | 4.986 | 8.713 | 3.914 |
+| ladder_recovery | at most 0.1 | LSB | 0.003983 | 0.009743 | 0.009143 | 0.001929 |
+| ladder_range_hold | at most 0.25 | LSB | 0.08763 | 0.1179 | 0.09198 | 0.03272 |
+| ladder_range_edge | at most 0.5 | ns | 0.213 | 0.2534 | 0.2445 | 0.1786 |
+| ladder_break_before_make | at least 0 | ns | 0.1129 | 0.1441 | 0.147 | 0.08377 |
+| bias_loop_gain | at least 40 | dB | 58.45 | 58.17 | 58.20 | 58.18 |
+| bias_phase_margin | at least 60 | deg | 79.00 | 79.59 | 78.62 | 78.65 |
+| bleeder_headroom | at least 0.35 | V | 0.4 | 0.3879 | 0.3848 | 0.4173 |
+| bias_start_current | at most 1 | % | 0.003 | 0.021 | 0.017 | 0.019 |
+| bias_start_cm | at most 5 | mV | 0 | 0.001 | 0.001 | 0 |
+| output_cm_low | at least 1.25 | V | 1.356 (worst of 10) | 1.276 (worst of 10) | 1.28 (worst of 10) | 1.429 (worst of 10) |
+| output_cm_high | at most 1.6 | V | 1.449 (worst of 10) | 1.387 (worst of 10) | 1.384 (worst of 10) | 1.515 (worst of 10) |
 
-The drawn array alone (`signoff run signoff/flash_preamp_array.toml`, same day) passes DRC and LVS
-and reaches 179.6 MHz at tt, 155.6 MHz at ss_hot and 213.9 MHz at ff_cold against its row of 150 MHz.
+The drawn array alone (`signoff run signoff/flash_preamp_array.toml`, same run) passes DRC and LVS
+and reaches 175.8 MHz at tt, 157.9 MHz at ss_hot and 204.8 MHz at ff_cold against its row of 150 MHz.
 
 The preamplifier's gain at ss, 1.71 V, 125 C with low resistors is held to 8 by the row
-`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`; its run on the extracted array gave 6.47,
-which is not met (`doc/failures/preamp-low-resistance-gain.md`). `make crossings` runs each block bench
-at the crossings of the supply, temperature and process ranges, with the array extracted, and writes
-`doc/crossings.md`. Power at ff_cold is 18.23 mW, outside the specification's typical conditions.
+`preamp_gain_res_low` of `signoff/flash_adc_crossing.toml`. With the resistor-tracking bias its run on
+the extracted array gives 8.32 (same run), where it gave 6.47 before
+(`doc/failures/preamp-low-resistance-gain.md`). `make crossings` runs each block bench at the crossings
+of the supply, temperature and process ranges, with the array extracted, and writes `doc/crossings.md`.
+There the gain is at least 8.32 at every crossing, but at -40 C, where the bias gives the tails about
+30 % less current, the bandwidth falls to 145.6 MHz at ss_cold and 148.0 MHz at ff with high resistors
+(`doc/failures/preamp-cold-bandwidth.md`). Power at ff_cold is 18.51 mW, outside the specification's
+typical conditions.
 
 The SNDR and SFDR rows and the model's agreement with the transistors come from the real-number model
 (`rtl/flash_adc_model.sv`, `doc/model.md`). Its `model` bench simulates the blocks at each corner and
@@ -143,8 +154,8 @@ mismatch sample, the same sample as linearity's, and fits the model's parameters
 the ratio of that network, the tap errors, the 31 comparator offsets, the T/H's tracking time constant
 and pedestal against level, t_d, the lines' odd-mode time constant, and the transition noise estimate of
 `doc/noise.md`. It then runs the model in Icarus on 1,024-point coherent sines at 23 MHz and near
-Nyquist and on a slow staircase. The model's transitions lie within 0.035 LSB of the transistors' on
-average in every sample, against the 0.2 LSB allowed at tt. The SFDR near Nyquist, a stretch row, misses its 40 dBc in most samples, and an
+Nyquist and on a slow staircase. The model's transitions lie within 0.029 LSB of the transistors' on
+average in every sample, against the 0.2 LSB allowed at tt. The SFDR near Nyquist, a stretch row, misses its 40 dBc in 11 of 20 samples, and an
 ideal 5-bit quantizer gives only about 42 dBc there. The figures, with the noise estimate and the
 sparkle-code rate, are collected in the datasheet (`doc/datasheet.md`).
 
@@ -218,8 +229,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, and
 `signoff`, the sign-off command installed on the machine. The layout picture needs KLayout's Python
 module (`$PYTHON_EXE`). `signoff run` judges the benches against the locked limits in
 `signoff/flash_adc.limits.toml` and ends with one verdict line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. Today `flash_adc` and
-`flash_preamp_array` end SIGNOFF PASS and `flash_adc_crossing` ends SIGNOFF OPEN on its one row.
+SIGNOFF OPEN means that everything that failed is on the pending list. Today all three configurations
+end SIGNOFF PASS.
 
 `make cosim` builds both libraries from a copy of ngspice's Verilator shim with its input-bit shifts
 widened to 64 bits, because the installed shim corrupts bits 31 to 63 of the 64-bit input vector
@@ -271,6 +282,7 @@ preamplifier array extracted, the other blocks schematic):
 | model | 4 corners x 5 samples, and again under its fault | | | 84.3 s, 112.2 s under the fault | 74 CPU-s | new: block runs, noise estimate and three model records (`doc/model.md`) |
 | logic | once, and again under its fault | | | 14.3 s, 11.4 s under the fault | 13.0 CPU-s | new |
 | flow | once | | | 74.3 s | 65.5 CPU-s | new |
+| bias | 4 corners, and again under its fault | | | | 53.1 CPU-s (loop 6.5, start from zero current 11.9, ramps 34.6) | new: loop gain and start-up with the array as load |
 
 In the two-core run of 139c3b2 the checks of `flash_adc` took 1,606 s for its rows and 226 s for its
 fault, `flash_adc_crossing` 369 s, and `flash_preamp_array` 366 s for DRC, 262 s for LVS, 254 s for

@@ -26,7 +26,7 @@ SystemVerilog for the digital flow.
 |---|---|---|---|
 | vinp, vinn | in | 0.9 V common mode, 50 ohm source | differential input |
 | vrefp, vrefn | in | 1.1 V, 0.7 V | ladder ends |
-| ibias | in | 20 uA into the pin | bias reference |
+| ibias | in | 20 uA into the pin | comparator tails and the bias loop's amplifier; the preamplifier currents follow the resistors instead |
 | clk | in | 1.8 V CMOS, 100 MHz, 45 to 55 % duty, 100 ps edges | samples on the rising edge |
 | range | in | 1.8 V CMOS, may change at any time | 0 selects 0.4 Vpp, 1 selects 0.8 Vpp |
 | rst_n | in | 1.8 V CMOS | reset of the encoder and range registers, asserted at once, released on the second rising clk edge |
@@ -68,19 +68,18 @@ changed. For example, with clk rising at 0 ns and falling at 5 ns, a change at 3
 taken at 10 ns in the new range, and its code appears at 20 ns. A change at 8 ns misses the track phase
 that began near 5.7 ns, so the sample at 10 ns is still in the old range, the sample at 20 ns is the
 first in the new range, and its code appears at 30 ns. Read code_range with each code rather than count
-cycles, since t_d moves with the corner. The first sample in a new range carries up to 0.121 LSB of
+cycles, since t_d moves with the corner. The first sample in a new range carries up to 0.118 LSB of
 extra error at ss_hot from the references still settling, and every later one none.
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 40a3388 on 2026-12-22 (`.ci/run` on a clean clone, held to
-two cores, which runs `signoff run` on each configuration of `signoff/`), with the preamplifier array extracted from its
-drawn layout and the other blocks from their schematics, unless the source says otherwise. The CI run
-of 63054e6 (8 cores), which finds each comparator's offset at its own output's common mode, gave the
-same value for every figure here. Typical is
-tt, as the mean over its mismatch samples where the row has them. Min and max are the extremes over
-the four corners and every sample. "Model" figures come from the real-number model with each corner's
-and sample's block parameters (`doc/model.md`), and "estimate" marks the noise and error-rate figures.
+Every figure comes from the CI run of commit fcf7a63 on 2026-12-22 (`.ci/run` on a clean clone,
+8 cores, which runs `signoff run` on each configuration of `signoff/`), with the preamplifier array
+extracted from its drawn layout and the other blocks from their schematics, unless the source says
+otherwise. Typical is tt, as the mean over its mismatch samples where the row has them. Min and max
+are the extremes over the four corners and every sample. "Model" figures come from the real-number
+model with each corner's and sample's block parameters (`doc/model.md`), and "estimate" marks the
+noise and error-rate figures.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -88,32 +87,36 @@ and sample's block parameters (`doc/model.md`), and "estimate" marks the noise a
 | sample rate | | | 100 | | MS/s | design; every bench clocks at 100 MHz |
 | latency | | | 1 | | clock cycle | design; `convert` checks it |
 | wrong output codes | 64 code centres of both ranges, range toggled at three phases | | 0 | 0 | codes | `convert`, every corner |
-| power | tt, 1.8 V, 27 C | | 17.11 | | mW | `convert`; limit 18 |
-| power from vdda / vddd | tt | | 16.43 / 0.59 | | mW | `convert` |
+| power | tt, 1.8 V, 27 C | | 17.40 | | mW | `convert`; limit 18 |
+| power from vdda / vddd | tt | | 16.73 / 0.59 | | mW | `convert` |
 | power in the ladder / the bias input | tt | | 0.049 / 0.036 | | mW | `convert` |
 | missing codes | both ranges | | 0 | 0 | codes | `linearity`, 40 samples |
-| DNL | 0.4 Vpp range, peak | | 0.293 | 0.4105 | LSB | `linearity`, 10 samples a corner |
-| INL | 0.4 Vpp range, end-point, peak | | 0.424 | 0.7226 | LSB | `linearity`, 10 samples a corner |
-| SNDR | 22.95 MHz, −0.5 dBFS, 0.4 Vpp | 28.78 | 29.59 | 30.15 | dB | model, 5 samples a corner |
-| ENOB | 22.95 MHz, from SNDR | 4.49 | 4.62 | 4.72 | bits | model |
-| SNDR | 48.93 MHz, −0.5 dBFS, 0.4 Vpp | 28.77 | 29.61 | 30.46 | dB | model |
-| SFDR | 48.93 MHz, −0.5 dBFS, 0.4 Vpp | 34.84 | 37.73 | 42.08 | dBc | model; the stretch row of 40 dBc is not met |
-| SFDR | 22.95 MHz | 34.74 | 38.21 | 43.38 | dBc | model |
-| model against transistors | 31 transitions, 0.4 Vpp, mean absolute | | 0.0172 | 0.0343 | LSB | model and `linearity` sweep of the same sample; limit 0.2 at tt, where the worst is 0.0198 |
-| transition noise | input-referred, 0.4 Vpp | 127 (ss_cold) | 165 | 198 (ss_hot) | uV rms | estimate from `.noise`, nominal circuit (`doc/noise.md`) |
-| transition noise | in LSB of 0.4 Vpp | 0.0102 | 0.0132 | 0.0158 | LSB rms | estimate |
-| preamplifier gain | lowest of 31 outputs at their crossings | 9.03 (ss_hot) | | | V/V | `preamp`, ss_hot; limit 8 |
-| preamplifier bandwidth | lowest of 31 outputs, into their comparators | 154.5 (ss_hot) | | | MHz | `preamp`, ss_hot; limit 150 |
-| array bandwidth, array alone | | 155.6 (ss_hot) | 179.6 | 213.9 (ff_cold) | MHz | `signoff/flash_preamp_array.toml` |
+| DNL | 0.4 Vpp range, peak | | 0.282 | 0.3554 | LSB | `linearity`, 10 samples a corner |
+| INL | 0.4 Vpp range, end-point, peak | | 0.409 | 0.6095 | LSB | `linearity`, 10 samples a corner |
+| SNDR | 22.95 MHz, −0.5 dBFS, 0.4 Vpp | 29.58 | 29.99 | 30.58 | dB | model, 5 samples a corner |
+| ENOB | 22.95 MHz, from SNDR | 4.62 | 4.69 | 4.79 | bits | model |
+| SNDR | 48.93 MHz, −0.5 dBFS, 0.4 Vpp | 29.14 | 29.94 | 30.46 | dB | model |
+| SFDR | 48.93 MHz, −0.5 dBFS, 0.4 Vpp | 34.44 | 40.41 | 44.77 | dBc | model; the stretch row of 40 dBc is not met |
+| SFDR | 22.95 MHz | 37.05 | 40.45 | 45.17 | dBc | model |
+| model against transistors | 31 transitions, 0.4 Vpp, mean absolute | | 0.0155 | 0.0286 | LSB | model and `linearity` sweep of the same sample; limit 0.2 at tt, where the worst is 0.0211 |
+| transition noise | input-referred, 0.4 Vpp | 129 (ss_cold) | 161 | 195 (ss_hot) | uV rms | estimate from `.noise`, nominal circuit (`doc/noise.md`) |
+| transition noise | in LSB of 0.4 Vpp | 0.0104 | 0.0129 | 0.0156 | LSB rms | estimate |
+| preamplifier gain | lowest of 31 outputs at their crossings | 9.45 (ss_hot) | | | V/V | `preamp`, ss_hot; limit 8 |
+| preamplifier bandwidth | lowest of 31 outputs, into their comparators | 156.9 (ss_hot) | | | MHz | `preamp`, ss_hot; limit 150 |
+| array bandwidth, array alone | | 157.9 (ss_hot) | 175.8 | 204.8 (ff_cold) | MHz | `signoff/flash_preamp_array.toml` |
+| preamplifier output common mode | at the crossings, both ranges | 1.276 (ss_hot) | 1.400 | 1.515 (ff_cold) | V | `linearity`, 10 samples a corner, typical from `bias` with no mismatch; rows 1.25 to 1.6 V |
+| bleeder Vsd | at the outputs' common mode, nominal | 0.385 (ss_cold) | 0.400 | 0.417 (ff_cold) | V | `bias`; row 0.35 V, 0.323 V over mismatch (`signoff/pending`) |
+| bias loop gain / phase margin | bleeder loop, array as load | 58.2 / 78.6 | 58.5 / 79.0 | | dB / deg | `bias`; rows 40 dB and 60 deg |
+| bias start-up | supply current 20 us after a start from zero current and after ramps of 1 and 100 us | | 0.003 | 0.021 | % from the operating point | `bias`; row 1 % |
 | comparator regeneration | 1 mV at 1.25 and 1.6 V common mode | 0.832 | 1.037 | 1.481 | ns | `comparator`; limit 1.5 |
 | comparator kickback | at the preamplifier output, peak to peak | 2.57 | 3.92 | 7.51 | mV | `comparator` |
-| T/H on-resistance | 0.65 to 1.15 V | 48.6 | 84.0 | 124.0 | ohm | `th` |
-| T/H held error after a full-scale step | 0.8 Vpp range | 0.311 | 0.312 | 0.618 | mV | `th` |
-| T/H pedestal / its spread | 0.65 to 1.15 V | | 0.90 / 0.87 | 2.63 / 1.232 | mV | `th` |
-| T/H tracking time constant | worst level, source 50 ohm | 0.30 (ff_cold) | 0.40 | 0.65 (ss_hot) | ns | model bench's T/H runs |
-| t_d, falling clk edge to tracking | | 0.553 | 0.725 | 0.943 | ns | `th` |
-| reference error at the next decision | after a full-scale step or a range change | | 0.0040 | 0.0096 | LSB | `ladder` |
-| first sample after a range change, extra error | | | 0.085 | 0.121 | LSB | `ladder` |
+| T/H on-resistance | 0.65 to 1.15 V | 48.6 | 84.0 | 123.7 | ohm | `th` |
+| T/H held error after a full-scale step | 0.8 Vpp range | 0.328 | 0.343 | 0.681 | mV | `th` |
+| T/H pedestal / its spread | 0.65 to 1.15 V | | 0.95 / 0.93 | 2.66 / 1.250 | mV | `th`; the spread's limit is 1.25 |
+| T/H tracking time constant | worst level, source 50 ohm | 0.30 (ff_cold) | 0.41 | 0.70 (ss_hot) | ns | model bench's T/H runs |
+| t_d, falling clk edge to tracking | | 0.553 | 0.725 | 0.944 | ns | `th` |
+| reference error at the next decision | after a full-scale step or a range change | | 0.0040 | 0.0097 | LSB | `ladder` |
+| first sample after a range change, extra error | | | 0.088 | 0.118 | LSB | `ladder` |
 | range line edges | 10 to 90 % | 0.179 | 0.213 | 0.253 | ns | `ladder` |
 | logic setup slack | routed, sky130_fd_sc_hd slow and fast, 5 % derate | 1.247 | | | ns | `flow` |
 | logic hold slack | routed, slow and fast, 5 % derate | 0.206 | | | ns | `flow` |
@@ -149,8 +152,9 @@ For that to happen a comparator must still be changing about 3.3 ns after the fa
 output needs about 1.7 ns to reach the register through that path at the flow's slow corner. The
 latch's delay table at ss_hot (`python/tables/delay_latch.csv`: 1.276 ns from 1 mV and 93 ps a time
 constant) puts that within 2.6e-13 V of the trip at the comparator's input, and only the part that
-lands inside the 50 ps gap counts. With the preamplifier gain of 9.03 at ss_hot this gives, as an
-estimate of the order:
+lands inside the 50 ps gap counts. With the preamplifier gain of 9.03 at ss_hot and 198 uV of noise
+(the run of 40a3388) this gives, as an estimate of the order, the rates below. The present 9.45 and
+195 uV lower them by under 10 %, well inside the estimate's reach.
 
 | input | rate of such errors at 100 MS/s, ss_hot |
 |---|---|
@@ -166,18 +170,20 @@ month, from a comparator still resolving 4.5 ns after the falling edge with no l
 
 What this datasheet gives but the specification or the design plan does not accept:
 
-- SFDR near Nyquist is 34.8 to 42.1 dBc over the corners and samples against the stretch row's 40 dBc,
-  which gates nothing. An ideal 5-bit quantizer gives about 42 dBc there, so the mismatch spurs of a
-  DNL near 0.4 LSB take most samples below 40.
-- At the crossings outside the four corners (`doc/crossings.md`), the preamplifier gain at 1.71 V,
-  125 C with low resistors is 6.47 at ss, 6.94 at tt and 7.40 at ff against 8, and the T/H pedestal
-  spread there is up to 2.24 mV against 1.25 mV, from the th bench's earlier step setting. The row
-  `preamp_gain_res_low` of `signoff/flash_adc_crossing.toml` is open.
+- SFDR near Nyquist is 34.4 to 44.8 dBc over the corners and samples against the stretch row's 40 dBc,
+  which gates nothing, and 11 of the 20 samples fall below 40. An ideal 5-bit quantizer gives about
+  42 dBc there, so the mismatch spurs of a DNL near 0.3 LSB take about half the samples below 40.
+- At the crossings outside the four corners (`doc/crossings.md`), the preamplifier gain is at least
+  8.32, but at -40 C its bandwidth is 145.6 MHz at ss and 148.0 MHz at ff with high resistors, against
+  the 150 MHz that the specification holds at 1.71 V, 125 C. The T/H pedestal spread there is up to
+  2.05 mV against 1.25 mV, and the largest pedestal 3.05 mV against 3 mV at ff, 1.71 V, 125 C with low
+  resistors.
 - The sparkle-code rate above is far higher than the design review had put it, and its fix is open.
-- Block budgets of the design plan that the rows do not hold are listed in `signoff/pending`: the
-  comparators' input common-mode window, one comparator's current at ff_cold (51.5 uA against 50), the
-  tails' headroom in the 0.8 Vpp range, the array's 170 MHz block budget and each preamplifier's 188 uA
-  against 160 uA, and the margin of the T/H pedestal spread at ff_cold (1.232 against 1.25 mV).
+- Block budgets of the design plan that the rows do not hold are listed in `signoff/pending`: the edge
+  of the comparators' input common-mode window at ss_cold, one comparator's current at ff_cold (51.5 uA
+  against 50), the tails' headroom in the 0.8 Vpp range, the bleeders' Vsd over mismatch (0.323 V at
+  ss_hot against 0.35 V), the array's 170 MHz block budget and each preamplifier's 185 uA against
+  160 uA, and the T/H pedestal spread at ff_cold, which is exactly its limit of 1.25 mV.
 
 Estimated rather than simulated: the transition noise (`.noise` at one operating point of each block,
 since ngspice has no periodic noise analysis and its devices are silent in transient), the sparkle-code
