@@ -242,16 +242,30 @@ library is relinked to export only its entry point, and the second d_cosim insta
 ## CPU time
 
 The whole CI (`.ci/run` on a clean clone) was last run held to two cores, `taskset -c 0,1 .ci/run`, for
-commit 40a3388 on 2026-12-22, on an otherwise idle machine, and ended with exit 0. The table also holds
-the earlier runs of the same kind:
+commit 22d174e on 2026-12-22, and ended with exit 0 in 97.6 minutes, 2.4 minutes inside the 100 that
+the project allows itself on two cores. Small operating-point runs on the other cores shared the
+machine for part of it. The table also holds the earlier runs of the same kind:
 
 | run | wall time | CPU |
 |---|---|---|
+| 22d174e, two cores, with the resistor-tracking bias, its bench and its fault | 5,855 s (97.6 min) | 187.7 CPU-minutes |
+| fcf7a63 (the same circuits and benches as 22d174e), 8 cores | 2,212 s (37 min) | 215.9 CPU-minutes |
 | 40a3388, two cores, with the model bench, its fault, the logic bench and the flow | 3,929 s (65.5 min) | 124.2 CPU-minutes |
 | 9b05e66 (before the model sweep's start at mid-scale), 8 cores | 1,325 s (22 min) | not measured |
 | e4bdf70, two cores, configurations one after another | 2,781 s (46 min) | 81.5 CPU-minutes |
 | 139c3b2, two cores, configurations side by side | 1,957 s (33 min) | 59.2 CPU-minutes |
 | 3a042fa (the same code as 139c3b2), 8 cores, configurations side by side | 864 s (14 min) | 62.7 CPU-minutes |
+
+In the two-core run of 22d174e the checks of `flash_adc` took 3,727 s for its rows and 1,994 s for its
+four faults. The bias bench itself is small (53 CPU-s alone at tt), but its loop makes every operating
+point of a deck that holds the bias and the array take three to four times as many iterations in
+gmin stepping (623 against 167 with the bleeders held by a fixed source, in an operating point of the
+bias and the schematic array at tt), and the benches find many operating points: each AC point of the
+preamp bench, and 17 in one run of the model bench. So the model bench went from 84 to 141 s a run,
+preamp from 70 to 173 s and linearity from 22 to 35 s. Operating points of a smaller loop gain or with
+fixed nodesets gave iteration counts that moved without pattern from corner to corner, so no cut was
+kept. The model bench also repeats its noise estimate, which runs on the circuit without mismatch, in
+each of a corner's five samples. Those two are the next place to cut.
 
 In the two-core run of 40a3388 the checks of `flash_adc` took 2,557 s for its rows and 1,248 s for its
 three faults, most of it the ladder fault's 20 runs of the model bench. The model bench took 74 CPU-s
@@ -261,28 +275,29 @@ of the model bench.
 
 The same two-core run of e4bdf70 had taken 114 minutes and 206 CPU-minutes on the machine where CI ran
 before (and 49 minutes and 213 CPU-minutes on 8 cores), about 2.5 times its cost here. At that rate the
-two-core CI of 40a3388 would take about 160 minutes there, past CI's stop at 120, so on such a machine
-the model bench and its fault are the first place to cut.
+two-core CI of 40a3388 would take about 160 minutes there, and that of 22d174e about 240, past CI's stop
+at 120, so on such a machine the model bench and its fault are the first place to cut.
 
 Each bench, as the mean time of its run folders in the two-core runs (deck written to last file
 written, so a run that shared the cores with another configuration counts its waiting too), and its
 decks at tt rerun alone under ngspice, two at a time on the idle machine (user CPU seconds; the
-preamplifier array extracted, the other blocks schematic):
+preamplifier array extracted, the other blocks schematic). The column alone at tt was measured before
+the resistor-tracking bias for every bench but the bias bench itself:
 
-| bench | runs in `signoff run` | two-core CI, e4bdf70 | two-core CI, 139c3b2 | two-core CI, 40a3388 | alone at tt | what changed |
-|---|---|---|---|---|---|---|
-| convert | 4 corners | 474 s | 331 s | 347 s | 250 s | trtol back to 7 under d_cosim (`set xtrtol=7`) |
-| linearity | 4 corners x 10 samples | 34.9 s | 21.0 s | 22.0 s | 13.3 s | comparator offsets by a binary search of 7 decisions in place of a 24-step ramp; sweep read every 0.32 LSB; KLU and no direct Newton attempt at the operating point |
-| ladder | 4 corners | 70.0 s | 62.3 s | 58.7 s | 58.6 s | trtol 2 under d_cosim (`set xtrtol=2`) |
-| th | 4 corners | 48.9 s | 58.6 s | 68.9 s | 57.0 s | trtol 1 with a 200 ps step, for converged figures (`doc/failures/th-bench-time-step.md`) |
-| comparator | 4 corners | 8.5 s | 8.8 s | 10.0 s | 8.3 s | none |
-| preamp | ss_hot, and again under its fault | 54.7 s | 63.2 s | 70.4 s, 104.1 s under the fault | 66.5 s | none |
-| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | | | | 60.8 s | none |
-| array of `flash_preamp_array` | tt, ss_hot, ff_cold | | | | 24.7 s | KLU and no direct Newton attempt at the operating point |
-| model | 4 corners x 5 samples, and again under its fault | | | 84.3 s, 112.2 s under the fault | 74 CPU-s | new: block runs, noise estimate and three model records (`doc/model.md`) |
-| logic | once, and again under its fault | | | 14.3 s, 11.4 s under the fault | 13.0 CPU-s | new |
-| flow | once | | | 74.3 s | 65.5 CPU-s | new |
-| bias | 4 corners, and again under its fault | | | | 53.1 CPU-s (loop 6.5, start from zero current 11.9, ramps 34.6) | new: loop gain and start-up with the array as load |
+| bench | runs in `signoff run` | two-core CI, e4bdf70 | two-core CI, 139c3b2 | two-core CI, 40a3388 | two-core CI, 22d174e | alone at tt | what changed |
+|---|---|---|---|---|---|---|---|
+| convert | 4 corners | 474 s | 331 s | 347 s | 423 s | 250 s | trtol back to 7 under d_cosim (`set xtrtol=7`) |
+| linearity | 4 corners x 10 samples | 34.9 s | 21.0 s | 22.0 s | 34.5 s | 13.3 s | comparator offsets by a binary search of 7 decisions in place of a 24-step ramp; sweep read every 0.32 LSB; KLU and no direct Newton attempt at the operating point |
+| ladder | 4 corners | 70.0 s | 62.3 s | 58.7 s | 71.8 s | 58.6 s | trtol 2 under d_cosim (`set xtrtol=2`) |
+| th | 4 corners | 48.9 s | 58.6 s | 68.9 s | 68.9 s | 57.0 s | trtol 1 with a 200 ps step, for converged figures (`doc/failures/th-bench-time-step.md`) |
+| comparator | 4 corners | 8.5 s | 8.8 s | 10.0 s | 11.2 s | 8.3 s | none |
+| preamp | ss_hot, and again under its fault | 54.7 s | 63.2 s | 70.4 s, 104.1 s under the fault | 173 s | 66.5 s | none |
+| preamp of `flash_adc_crossing` | ss, 1.71 V, 125 C, res low | | | | 249 s | 60.8 s | none |
+| array of `flash_preamp_array` | tt, ss_hot, ff_cold | | | | 199 s | 24.7 s | KLU and no direct Newton attempt at the operating point |
+| model | 4 corners x 5 samples, and again under its fault | | | 84.3 s, 112.2 s under the fault | 141 s | 74 CPU-s | new: block runs, noise estimate and three model records (`doc/model.md`) |
+| logic | once, and again under its fault | | | 14.3 s, 11.4 s under the fault | 14.7 s | 13.0 CPU-s | new |
+| flow | once | | | 74.3 s | 62.3 s | 65.5 CPU-s | new |
+| bias | 4 corners, and again under its fault | | | | 52.8 s | 53.1 CPU-s (loop 6.5, start from zero current 11.9, ramps 34.6) | new: loop gain and start-up with the array as load |
 
 In the two-core run of 139c3b2 the checks of `flash_adc` took 1,606 s for its rows and 226 s for its
 fault, `flash_adc_crossing` 369 s, and `flash_preamp_array` 366 s for DRC, 262 s for LVS, 254 s for
