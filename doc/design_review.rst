@@ -252,6 +252,12 @@ more cases came from an outside reading of the plan. The rows below follow the s
        resistor-tracking bias), and units as long as the
        averaging links' 22.67 um.
      - README against the last sign-off report.
+   * - DR34
+     - Codes read soon after power-up are wrong for microseconds while the bias settles, and no
+       document said so.
+     - low
+     - The datasheet and README state that codes are valid 20 us after the supplies reach their range.
+     - ``bias`` start-up rows; texts only.
 
 Cases from a second reading of the plan
 ---------------------------------------

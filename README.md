@@ -31,7 +31,7 @@ the transistor benches through ngspice's d_cosim with Verilator, each in its own
 | ibias | in | 20 uA into the pin | comparator tails and the bias loop's amplifier; the preamplifier currents follow the resistors instead |
 | clk | in | 1.8 V CMOS, 100 MHz, 45 to 55 % duty | samples on the rising edge |
 | range | in | 1.8 V CMOS, may change at any time | 0 selects 0.4 Vpp, 1 selects 0.8 Vpp |
-| rst_n | in | 1.8 V CMOS | reset of the encoder and range registers, asserted at once, released on the second rising clk edge |
+| rst_n | in | 1.8 V CMOS | reset of the encoder and range registers, asserted at once, released on the second rising clk edge; codes are valid 20 us after the supplies reach their range (`bias` start-up rows) |
 | code[4:0] | out | 1.8 V CMOS | offset binary, one cycle of latency |
 | code_range | out | 1.8 V CMOS | the range in which code[4:0] was converted, registered with it |
 | vdda, vssa | supply | 1.71 to 1.89 V | analog |

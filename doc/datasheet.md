@@ -60,6 +60,9 @@ j = 1 to 31, that lie below the differential input, with an LSB of 12.5 mV in th
 The T/H holds from the rising clk edge. The comparators decide at the falling edge, the T/H tracks
 again t_d later (0.55 to 0.94 ns over the corners), and the Gray register loads at the next rising edge.
 code[4:0] and code_range are valid 1 ns after that edge and stay until the edge after it.
+Codes are valid only once the bias has settled after power-up, which the `bias` bench checks 20 us
+after the supplies reach their range. Codes in the first microseconds after power-up are wrong, even
+with rst_n released.
 
 The range pin is sampled once a conversion, when the track phase starts. A pin change that comes before
 the track phase preceding a sampling edge puts that sample, and every later one, in the new range, and
