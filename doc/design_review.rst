@@ -208,7 +208,8 @@ more cases came from an outside reading of the plan. The rows below follow the s
        mode with the planes' drop, which no bench sees.
      - high
      - Feed the planes from both ends, widen vdda, and bias against the array's own rails.
-     - Not built yet: the supply-plane issue, with a rail bench.
+     - Not built yet: the planes fed from both ends, the bias referred to the array's rails, and a
+       rail bench.
    * - DR24
      - With the tails and bleeders biased from ibias alone, the gain follows R0 and falls to 6.47 at
        ss, 1.71 V, 125 C with low resistors.
